@@ -1,0 +1,138 @@
+Design review
+=============
+
+The plan of Gumtik was reviewed before any circuit was drawn. The reviewers had only the
+specification and the plan, and they worked each case by hand calculation (EKV, the process
+specification and the kit's mismatch files). Nothing was simulated in the review. A second
+review of the plan added cases S1 to S5. The table gives each failing case, how severe it
+is, what was changed, and the run that covers it now. A run that is not built yet is named
+as such, and its row stands in the pending list of the sign-off configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The trim step follows the input pair's ID/gm and so vdda - vin. A 1.9 mV step at tt
+       mid-scale grows to about 3.6 mV at fast_hot, tap 0.12 V, and shrinks to about
+       0.5 mV at slow_cold, tap 0.40 V, which breaks both the residual and the range.
+     - high
+     - One current-limited tail biased from vbp feeds both input devices in evaluation,
+       so ID/gm stays within about 2x. A half-unit capacitor switched by cal makes the
+       search round to the nearest code. The step must stay within 1.3 to 2.6 mV.
+     - ``make trim-sweep`` (codes 0, 7, 8, 15 at 0.12, 0.26 and 0.40 V, every corner),
+       results in the trim sweep section of the design notes; calibrate bench at
+       fast_hot 0.12 V and slow_cold 0.40 V.
+   * - R2
+     - The trim capacitance also slows the pre-discharge and stores a higher level, which
+       acts against its effect in evaluation. At slow_cold, tap 0.40 V, the net step can
+       reach zero or change sign.
+     - high
+     - The sign and size of the step are measured at every tap and corner, and the trim
+       is sized so that the step is positive everywhere.
+     - ``make trim-sweep`` prints the sign of each step.
+   * - R3
+     - The offset budget left out the input pair's current-factor mismatch and used one
+       gmn/gmp for both taps, giving 3.5 to 4.7 mV at fast_hot 0.12 V and slow_cold.
+     - high
+     - The tail makes gmp independent of the tap. The budget is kept per corner and tap,
+       with the current-factor term, and the input pair's area is sized for it.
+     - offset bench, 30 samples, tt, slow_cold and fast_hot at 0.12 and 0.40 V.
+   * - R4
+     - A short input switch has about 30 mV of overdrive at slow_cold, 0.40 V, so the
+       gates still settle while the latch decides. Calibration and conversion used
+       different switches, so the switch mismatch was never calibrated.
+     - high
+     - Long-channel switches with at least 0.2 V of overdrive at slow_cold. A sample window
+       ahead of evaluation with the pair off. One clocked switch for both modes, with a
+       static cal mux ahead of it.
+     - offset and calibrate benches at slow_cold, 0.40 V.
+   * - R5
+     - Codes found cold are wrong hot, because the trim step grows 1.3 to 1.9 times from
+       -40 to 125 C while the offsets do not.
+     - high
+     - gumtik_cal has a recal input. The datasheet gives the temperature change allowed
+       before recal, from the model.
+     - Model run with codes frozen across temperature: not built yet (pending).
+   * - R6
+     - At fast_hot the cross-coupled NMOS leaks into the outputs during pre-discharge and
+       keeps only 36 to 52% of the stored threshold difference.
+     - high
+     - The NMOS pair's source node is held high in pre-charge and pre-discharge.
+     - offset bench prints the stored output difference at the end of pre-discharge.
+   * - R7
+     - The SR latch reads outputs that start evaluation near 0.65 to 0.7 V at slow_cold,
+       so set and reset are both asserted. At fast_hot the loser recovers 55 ps after the
+       tail turns off.
+     - high
+     - Difference-gated SR inputs (set = outp and not outn). The latches close on their
+       own strobe srl at least 100 ps before ev falls.
+     - decision bench at slow_cold; phase bench (min_gap_ps); ramp at fast_hot.
+   * - R8
+     - Decision time and power could not both hold with the losing side's full static
+       current, and the decision was counted to vdd/2, below the starting level.
+     - high
+     - The tail bounds the static current. Decision time is measured to the SR latch
+       output.
+     - decision bench at slow_cold, both signs; ramp bench power at tt.
+   * - R9
+     - All reference gates pull charge from their taps at once, so the ladder recovers in
+       its slowest mode and the taps sit 1 to 2 mV low at the decision.
+     - medium
+     - Sample window before evaluation; each tap's cmim (4.5 pF) sized from the charge;
+       the model carries the systematic tap term.
+     - ramp bench; agreement bench not built yet (pending).
+   * - R10
+     - The first bench lengths imply about 300 CPU-minutes in CI.
+     - medium
+     - Bisection at 2 cycles a step; calibrate bisects at the found code; faults on short
+       rows; the agreement bench starts first.
+     - Wall time of the whole CI run, recorded in the design notes.
+   * - R11
+     - The model agreement limit (2 mV) is smaller than three errors the model left out:
+       the reference source drops, the trim step's dependence on tap, and a 1 mV ramp
+       resolution.
+     - medium
+     - The model takes the ladder with its source resistances and the trim step per tap;
+       thresholds are measured to 0.25 mV.
+     - agreement bench: not built yet (pending).
+   * - S1
+     - The power table budgets one phase line of 1.5 pF. Six lines of 1.5 pF switch
+       1.3 mW at tt, more than the whole 1.2 mW.
+     - high
+     - All six lines and their drivers are budgeted together at about 4 pF (0.58 mW).
+       Switch widths are chosen from that budget.
+     - phase bench (phase_power_uw, with 15 comparators' load on each line); ramp bench
+       power at tt.
+   * - S2
+     - If cal raises the threshold by half a step, the search keeps the code below the
+       nearest one, and residuals span -1.5 to -0.5 step.
+     - medium
+     - cal = 1 lowers the threshold by half a step against cal = 0.
+     - ``make trim-sweep`` prints the half step with its sign; calibrate bench residuals.
+   * - S3
+     - Codes found at one temperature are never checked at another, and you are given no
+       figure for when to recalibrate.
+     - medium
+     - A model run keeps the codes of one temperature and evaluates linearity at others;
+       the datasheet states the allowed change.
+     - not built yet (pending, with the model).
+   * - S4
+     - done rises on the edge where cal falls, so the first code you take after done can
+       come from a comparator still comparing its tap with itself.
+     - high
+     - done rises two full cycles after cal falls, and d is valid only while done is high.
+     - Calibration logic testbench (not yet a configuration row, pending with the logic
+       bench); calibrate bench.
+   * - S5
+     - Single-comparator benches load the phase lines and vbp with one comparator, so the
+       ev edge is faster and the vbp kick smaller than in the converter.
+     - medium
+     - The offset, decision and calibrate benches load each phase line with the other 14
+       comparators and vbp with 15 tails.
+     - offset, decision and calibrate benches.

@@ -1,0 +1,1 @@
+"""Gumtik flash quantizer: record reading, code extraction and linearity."""
