@@ -17,13 +17,20 @@ doc/transfer_tt.png: ramp
 	$(PYTHON) -m gumtik.plot_transfer $(RAMP_RUN)/transfer.csv $@
 
 tables:
-	$(PYTHON) sizing/tables.py --out build/tables
+	$(PYTHON) sizing/tables.py
 
-rtl: build/rtl/gumtik_cal.vvp
+rtl: build/rtl/gumtik_cal.vvp build/rtl/gumtik_cal_cosim.vvp
 
 build/rtl/gumtik_cal.vvp: rtl/gumtik_cal.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+	yosys -q -p "read_slang $<; synth -top gumtik_cal; stat"
+
+# The calibrate bench takes 3 votes a bit. Transistors are noiseless in a transient,
+# so every settled vote is the same, and 31 votes would cost 6 CPU-minutes a run.
+build/rtl/gumtik_cal_cosim.vvp: benches/gumtik_cal_cosim.sv rtl/gumtik_cal.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -P gumtik_cal_cosim.VOTES=3 -o $@ $^
 
 test: pytest signoff
 

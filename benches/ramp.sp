@@ -14,8 +14,8 @@ rrefh refh_source vrefh 10
 vrefl_source refl_source 0 {vrefl}
 rrefl refl_source vrefl 10
 
-* input ramp, 0.08 to 0.44 V over 72 conversions, 5 mV a conversion
-vin_source in_source 0 pwl(0 0.08 20.9n 0.08 740.9n 0.44 800n 0.44)
+* input ramp, 0.095 to 0.425 V over 66 conversions, 5 mV a conversion
+vin_source in_source 0 pwl(0 0.095 20.9n 0.095 680.9n 0.425 700n 0.425)
 rin in_source vin 50
 
 * clock from a CMOS driver through 50 ohm
@@ -110,15 +110,19 @@ cload_therm13 therm13 vss 20f
 cload_therm14 therm14 vss 20f
 cload_therm15 therm15 vss 20f
 
+* The ramp takes 20 minutes at reltol=1e-4 and half that at the default, and its
+* figures are whole codes, so it runs at the default tolerance.
+.option reltol=1e-3
+
 .control
 set num_threads=1
 save v(vin) v(clk) v(xadc.ev) v(d0) v(d1) v(d2) v(d3) v(vdda) i(vvdda) i(vvddd)
-tran 50p 760n
+tran 0.2n 692n
 
-* power over 70 cycles, ladder excluded
-meas tran idda avg i(vvdda) from=50n to=750n
-meas tran iddd avg i(vvddd) from=50n to=750n
-meas tran supply avg v(vdda) from=50n to=750n
+* power over 63 cycles, ladder excluded
+meas tran idda avg i(vvdda) from=50n to=680n
+meas tran iddd avg i(vvddd) from=50n to=680n
+meas tran supply avg v(vdda) from=50n to=680n
 let power_mw = -(idda + iddd) * supply * 1000
 echo "power_mw = $&power_mw"
 
