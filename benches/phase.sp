@@ -13,99 +13,18 @@ rclock clock_driven clk 50
 
 xphase vddd vss clk az hdr_b pd smp ev srl gumtik_phase
 
-* comparator gates, 15 a line of about 5 fF each (kit devices, source and drain tied)
-xload_az1 vss az vss vss sg13_lv_nmos w=1u l=0.5u
-xload_az2 vss az vss vss sg13_lv_nmos w=1u l=0.5u
-xload_az3 vss az vss vss sg13_lv_nmos w=1u l=0.5u
-xload_az4 vss az vss vss sg13_lv_nmos w=1u l=0.5u
-xload_az5 vss az vss vss sg13_lv_nmos w=1u l=0.5u
-xload_az6 vss az vss vss sg13_lv_nmos w=1u l=0.5u
-xload_az7 vss az vss vss sg13_lv_nmos w=1u l=0.5u
-xload_az8 vss az vss vss sg13_lv_nmos w=1u l=0.5u
-xload_az9 vss az vss vss sg13_lv_nmos w=1u l=0.5u
-xload_az10 vss az vss vss sg13_lv_nmos w=1u l=0.5u
-xload_az11 vss az vss vss sg13_lv_nmos w=1u l=0.5u
-xload_az12 vss az vss vss sg13_lv_nmos w=1u l=0.5u
-xload_az13 vss az vss vss sg13_lv_nmos w=1u l=0.5u
-xload_az14 vss az vss vss sg13_lv_nmos w=1u l=0.5u
-xload_az15 vss az vss vss sg13_lv_nmos w=1u l=0.5u
-xload_pd1 vss pd vss vss sg13_lv_nmos w=1u l=0.5u
-xload_pd2 vss pd vss vss sg13_lv_nmos w=1u l=0.5u
-xload_pd3 vss pd vss vss sg13_lv_nmos w=1u l=0.5u
-xload_pd4 vss pd vss vss sg13_lv_nmos w=1u l=0.5u
-xload_pd5 vss pd vss vss sg13_lv_nmos w=1u l=0.5u
-xload_pd6 vss pd vss vss sg13_lv_nmos w=1u l=0.5u
-xload_pd7 vss pd vss vss sg13_lv_nmos w=1u l=0.5u
-xload_pd8 vss pd vss vss sg13_lv_nmos w=1u l=0.5u
-xload_pd9 vss pd vss vss sg13_lv_nmos w=1u l=0.5u
-xload_pd10 vss pd vss vss sg13_lv_nmos w=1u l=0.5u
-xload_pd11 vss pd vss vss sg13_lv_nmos w=1u l=0.5u
-xload_pd12 vss pd vss vss sg13_lv_nmos w=1u l=0.5u
-xload_pd13 vss pd vss vss sg13_lv_nmos w=1u l=0.5u
-xload_pd14 vss pd vss vss sg13_lv_nmos w=1u l=0.5u
-xload_pd15 vss pd vss vss sg13_lv_nmos w=1u l=0.5u
-xload_smp1 vss smp vss vss sg13_lv_nmos w=1u l=0.5u
-xload_smp2 vss smp vss vss sg13_lv_nmos w=1u l=0.5u
-xload_smp3 vss smp vss vss sg13_lv_nmos w=1u l=0.5u
-xload_smp4 vss smp vss vss sg13_lv_nmos w=1u l=0.5u
-xload_smp5 vss smp vss vss sg13_lv_nmos w=1u l=0.5u
-xload_smp6 vss smp vss vss sg13_lv_nmos w=1u l=0.5u
-xload_smp7 vss smp vss vss sg13_lv_nmos w=1u l=0.5u
-xload_smp8 vss smp vss vss sg13_lv_nmos w=1u l=0.5u
-xload_smp9 vss smp vss vss sg13_lv_nmos w=1u l=0.5u
-xload_smp10 vss smp vss vss sg13_lv_nmos w=1u l=0.5u
-xload_smp11 vss smp vss vss sg13_lv_nmos w=1u l=0.5u
-xload_smp12 vss smp vss vss sg13_lv_nmos w=1u l=0.5u
-xload_smp13 vss smp vss vss sg13_lv_nmos w=1u l=0.5u
-xload_smp14 vss smp vss vss sg13_lv_nmos w=1u l=0.5u
-xload_smp15 vss smp vss vss sg13_lv_nmos w=1u l=0.5u
-xload_ev1 vss ev vss vss sg13_lv_nmos w=1u l=0.5u
-xload_ev2 vss ev vss vss sg13_lv_nmos w=1u l=0.5u
-xload_ev3 vss ev vss vss sg13_lv_nmos w=1u l=0.5u
-xload_ev4 vss ev vss vss sg13_lv_nmos w=1u l=0.5u
-xload_ev5 vss ev vss vss sg13_lv_nmos w=1u l=0.5u
-xload_ev6 vss ev vss vss sg13_lv_nmos w=1u l=0.5u
-xload_ev7 vss ev vss vss sg13_lv_nmos w=1u l=0.5u
-xload_ev8 vss ev vss vss sg13_lv_nmos w=1u l=0.5u
-xload_ev9 vss ev vss vss sg13_lv_nmos w=1u l=0.5u
-xload_ev10 vss ev vss vss sg13_lv_nmos w=1u l=0.5u
-xload_ev11 vss ev vss vss sg13_lv_nmos w=1u l=0.5u
-xload_ev12 vss ev vss vss sg13_lv_nmos w=1u l=0.5u
-xload_ev13 vss ev vss vss sg13_lv_nmos w=1u l=0.5u
-xload_ev14 vss ev vss vss sg13_lv_nmos w=1u l=0.5u
-xload_ev15 vss ev vss vss sg13_lv_nmos w=1u l=0.5u
-xload_srl1 vss srl vss vss sg13_lv_nmos w=1u l=0.5u
-xload_srl2 vss srl vss vss sg13_lv_nmos w=1u l=0.5u
-xload_srl3 vss srl vss vss sg13_lv_nmos w=1u l=0.5u
-xload_srl4 vss srl vss vss sg13_lv_nmos w=1u l=0.5u
-xload_srl5 vss srl vss vss sg13_lv_nmos w=1u l=0.5u
-xload_srl6 vss srl vss vss sg13_lv_nmos w=1u l=0.5u
-xload_srl7 vss srl vss vss sg13_lv_nmos w=1u l=0.5u
-xload_srl8 vss srl vss vss sg13_lv_nmos w=1u l=0.5u
-xload_srl9 vss srl vss vss sg13_lv_nmos w=1u l=0.5u
-xload_srl10 vss srl vss vss sg13_lv_nmos w=1u l=0.5u
-xload_srl11 vss srl vss vss sg13_lv_nmos w=1u l=0.5u
-xload_srl12 vss srl vss vss sg13_lv_nmos w=1u l=0.5u
-xload_srl13 vss srl vss vss sg13_lv_nmos w=1u l=0.5u
-xload_srl14 vss srl vss vss sg13_lv_nmos w=1u l=0.5u
-xload_srl15 vss srl vss vss sg13_lv_nmos w=1u l=0.5u
+* the 15 comparators on each line, same phase-pin devices as in gumtik_cmp
+xcomparators_az vss az vss vss sg13_lv_nmos w=9u l=0.13u ng=30
+xcomparators_pd vss pd vss vss sg13_lv_nmos w=15u l=0.13u ng=30
+xcomparators_hdr vddd hdr_b vddd vddd sg13_lv_pmos w=30u l=0.13u ng=30
+vcomparators_input comparators_input 0 0.26
+xcomparators_smp comparators_input smp comparators_input vss sg13_lv_nmos w=120u l=0.5u ng=30
+xcomparators_evb_p comparators_evb ev vddd vddd sg13_lv_pmos w=18u l=0.13u ng=15
+xcomparators_evb_n comparators_evb ev vss vss sg13_lv_nmos w=9u l=0.13u ng=15
 
-* headers are PMOS, so hdr_b is loaded by PMOS gates
-xload_hdr1 vddd hdr_b vddd vddd sg13_lv_pmos w=1u l=0.5u
-xload_hdr2 vddd hdr_b vddd vddd sg13_lv_pmos w=1u l=0.5u
-xload_hdr3 vddd hdr_b vddd vddd sg13_lv_pmos w=1u l=0.5u
-xload_hdr4 vddd hdr_b vddd vddd sg13_lv_pmos w=1u l=0.5u
-xload_hdr5 vddd hdr_b vddd vddd sg13_lv_pmos w=1u l=0.5u
-xload_hdr6 vddd hdr_b vddd vddd sg13_lv_pmos w=1u l=0.5u
-xload_hdr7 vddd hdr_b vddd vddd sg13_lv_pmos w=1u l=0.5u
-xload_hdr8 vddd hdr_b vddd vddd sg13_lv_pmos w=1u l=0.5u
-xload_hdr9 vddd hdr_b vddd vddd sg13_lv_pmos w=1u l=0.5u
-xload_hdr10 vddd hdr_b vddd vddd sg13_lv_pmos w=1u l=0.5u
-xload_hdr11 vddd hdr_b vddd vddd sg13_lv_pmos w=1u l=0.5u
-xload_hdr12 vddd hdr_b vddd vddd sg13_lv_pmos w=1u l=0.5u
-xload_hdr13 vddd hdr_b vddd vddd sg13_lv_pmos w=1u l=0.5u
-xload_hdr14 vddd hdr_b vddd vddd sg13_lv_pmos w=1u l=0.5u
-xload_hdr15 vddd hdr_b vddd vddd sg13_lv_pmos w=1u l=0.5u
+* the 15 SR latches on srl, footers and pre-charge devices
+xlatches_srl_n vss srl vss vss sg13_lv_nmos w=30u l=0.13u ng=30
+xlatches_srl_p vddd srl vddd vddd sg13_lv_pmos w=9u l=0.13u ng=30
 
 * route to the comparator row, estimate
 cwire_az az vss 40f

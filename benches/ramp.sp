@@ -2,11 +2,11 @@ Gumtik full-scale ramp at 100 MS/s
 
 .include spice/gumtik_adc.sp
 
-* supplies
-vvdda vdda 0 {vdd}
-vvddd vddd 0 {vdd}
+* supplies, ramped from zero because the operating point fails at slow_cold
+vvdda vdda 0 pwl(0 0 1n {vdd})
+vvddd vddd 0 pwl(0 0 1n {vdd})
 vvss vss 0 0
-vdriver vdriver 0 {vdd}
+vdriver vdriver 0 pwl(0 0 1n {vdd})
 
 * references through their source resistance
 vrefh_source refh_source 0 {vrefh}

@@ -12,3 +12,164 @@ The first ladder segment was drawn at 10 um by 1.8 um of rppd, taken from the sh
 resistance alone (260 ohm/sq). A single-resistor operating point at res_typ gave 53.8 ohm,
 because the contact heads add about 4 ohm at that width. The segment was widened to 20 um
 and its length set to 3.55 um, which gives 50 ohm within 1% at res_typ.
+
+Comparator
+----------
+
+Charge split at the sampling switches
+   When smp opened, the vin side (behind the cal mux) and the tap side (behind 4.5 pF) took
+   different shares of the switch charge. This gave 22 mV of systematic offset and 30 mV
+   between the two gates. An always-on copy of the mux now sits in the tap path, so both
+   switches see the same source impedance, and the systematic part fell to single-digit mV.
+
+No cancellation at first
+   x rose from vss through the 20 uA tail in about 1 ns, so the cross-coupled NMOS
+   regenerated on the stored levels before the input pair conducted. With ideal phases,
+   10 mV on mp2's gate moved the threshold by -10 mV and on mn2 by +28 mV. A boost
+   capacitor on the tail node, a delayed release of the NMOS source and hold capacitors on
+   the gates brought these to +0.5 to 0.8 and 0.6 to 0.85.
+
+Gate attenuation
+   The floating gates follow x through the pair's Cgs, so about 0.3 V of common-mode move
+   reached them, and the sampled difference fell to 0.6 to 0.8 of its value. A 30 fF cmim
+   on each gate holds them. It costs tap charge (about 40 fF a gate against the 8 fF the
+   ladder's decoupling was first sized for).
+
+Switch overdrive
+   At L = 0.3 um the sampling switch had 0.16 V of overdrive at slow_cold, 0.42 V.
+   L = 0.5 um with W = 4 um gives 0.23 V and 1.1 kohm.
+
+Mismatch of the join switches
+   With x1 and x2 joined through two tail switches, ten samples at tt gave a 17 mV
+   offset sigma, because the switches' threshold mismatch reaches the input at 0.7 to 1.9
+   times its value. The input pair now shares one x node with one tail switch, and ten
+   samples at tt, 0.12 V gave 2.64 mV (offset bench, schematic).
+
+Trim step, not met
+   The trim capacitance changes the level each output stores in pre-discharge and loads
+   the output in evaluation, and the two effects nearly cancel. The net step changes sign
+   with corner. Attempts so far, with ideal phases in a scratch harness unless noted:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Trim variant
+        - Corner, tap
+        - Step a code
+      * - unit 0.3 um x 0.2 um, channel on the output (first comparator sizing)
+        - tt, 0.26 V
+        - -15 mV
+      * - unit 0.3 um x 0.13 um, channel on the output, gated by the bit
+        - tt, 0.26 V
+        - +0.31 mV
+      * - same
+        - slow_cold, 0.40 V
+        - -1.17 mV
+      * - gate on the output, channel on the bit
+        - tt, 0.26 V
+        - +0.04 mV
+      * - same
+        - slow_cold, 0.40 V
+        - -0.23 mV
+      * - same
+        - fast_hot, 0.12 V
+        - -0.90 mV
+
+   With the committed design, codes 0 to 15 span 0.8 mV at tt, 0.26 V (offset bench,
+   nominal devices). A 1.9 mV step needs well under 0.1 fC of imbalance a unit, which is
+   below a minimum MOS capacitor. A trim that acts in evaluation only is the next step.
+   Until then the calibration cannot remove the offset, and the calibrate bench always
+   ends at code 15.
+
+Decision time, not met
+   Measured on the decision bench (schematic): 2.31 ns at tt, 0.12 V. At slow_cold,
+   0.40 V, q does not reach vddd/2 before srl falls. The winning output climbs only toward
+   x (about vin + Vsg, near 0.9 V) through the input pair, and the SR latch needs the
+   difference of the outputs above VTN. Attempts: the tail-node boost and a larger
+   sampling switch whose charge lowers the gates took the slow_cold decision with 0.4 V
+   of difference from 2.9 to 1.8 ns with ideal phases, but not with the real SR latch.
+
+Run time of one offset sample
+   Restarting the transient at every bisection step cost 59 s of CPU a sample. One
+   continuous transient with stop, alter and resume brought it to 48 s, which is still
+   above the 15 s planned.
+
+Phase generator, SR latch and encoder
+-------------------------------------
+
+Operating point at slow_cold
+   With DC supplies, the phase generator's operating point failed at ss, -40 C, and
+   needed source stepping at the other corners, because the Newton solve starts from zero
+   on a deep logic chain. The first ramp run at slow_cold failed the same way. Every
+   bench now ramps its supplies from 0 V over 1 ns.
+
+Phase sequence too slow
+   The first generator put ev's rise at 1.33 ns at tt, with a NOR, a predriver and a
+   driver on each line and two clock input stages. az and pd now come from the inverted
+   clock through one gate and the driver, the lines are sensed by inverters into NAND
+   gates, and the window timer starts on az's fall. ev rises at 1.08 ns at tt.
+
+Ratioed SR latch did not write at slow_cold
+   The first SR latch wrote through a differential NMOS pair against a cross-coupled
+   latch's PMOS, and failed with a 0.75 V winner at slow_cold (about 0.15 V of overdrive).
+   It was replaced by footed, pre-charged sense nodes with weak keepers and a NAND latch.
+
+Reset slower than set
+   A reset reached q through qb's gate, which carried the port load, about 0.2 ns slower
+   than set at slow_cold. An internal complement node loaded only by the q gate, with qb
+   buffered from q, brought the difference to about 0.06 ns.
+
+Encoder too slow at slow_cold
+   Seven stages took 0.83 ns from q to d at slow_cold. An active-low one-hot line and a
+   NAND4 into NOR ROM with one driver take 0.70 to 0.75 ns.
+
+Phase bench loads
+   The phase bench first loaded each line with 15 gates of about 5 fF, but the
+   comparator puts 35 fF on smp. The bench now loads each line with the 15 comparators'
+   own phase-pin devices and the 15 SR latches' srl devices.
+
+Code valid at 4 ns, open
+   At slow_cold ev rises at 1.52 ns and the encoder takes up to 0.75 ns, so d is valid
+   by 4 ns only if the comparator decides within about 1.73 ns, tighter than its 2.0 ns
+   limit.
+
+Calibration logic and bench
+---------------------------
+
+Co-simulation hang on wide ports
+   ngspice's Icarus bridge hung when a module port was wider than 32 bits, and gave no
+   outputs at 40 or 62 bits. gumtik_cal's 60-bit trim port hung the bench at the first
+   change of trim. A bench wrapper brings out only comparator 1's four bits.
+
+Co-simulation doubled the time points
+   ngspice sets trtol to 1 when XSPICE devices are present, which doubled the accepted
+   time points. The calibrate bench sets xtrtol=7, so the comparator is solved with the
+   same tolerance as in the offset bench.
+
+Comparison in a let line wrote a file
+   ``let finished = ... > half`` was read as output redirection. Every comparison in the
+   control blocks uses gt and lt.
+
+done check raced with its edge
+   The transient paused when done passed 0.5 V but the check compared it with vdd/2. The
+   stop and the check now use the same level.
+
+Calibration too long for CI
+   The 31-vote search with the bisection is about 160 cycles, about 6.5 CPU-minutes a
+   run. The calibrate bench builds the logic with 3 votes a bit (about 44 cycles, 1.8
+   CPU-minutes). The 31-vote sequence runs in the Icarus testbench of the logic only.
+
+Converter
+---------
+
+Ramp run time
+   The first ramp deck took about 37 minutes at tt (50 ps steps at reltol=1e-4). The ramp
+   now runs at ngspice's default reltol with 0.2 ns steps and 66 conversions, about 12
+   minutes at tt.
+
+Thresholds above their taps
+   In the first tt ramp the thresholds sat 5.5 to 15.8 mV above their taps (5 mV ramp
+   steps), while one comparator on the offset bench shows a mean of about 1 mV at tt. The
+   cause is not found yet. Candidates are the load of 15 comparators on smp (35 fF each,
+   against the 5 fF the phase generator was first sized for) and the tap kick of 15 gates
+   of about 40 fF.

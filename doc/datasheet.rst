@@ -1,0 +1,138 @@
+Gumtik datasheet
+================
+
+Gumtik is a 4-bit, 100 MS/s flash quantizer for the shunt channel of a motor-drive gate
+driver, built as hard IP on IHP SG13G2 with sg13_lv devices. Fifteen offset-cancelling
+latch comparators compare the input with the taps of a 16-segment rppd ladder between
+vrefl and vrefh. Each comparator stores its own input devices' thresholds on its outputs
+before it evaluates, so the input pair's threshold mismatch cancels. The offset that
+remains is trimmed at start-up by a 4-bit MOS-capacitor array on each comparator, set by
+the calibration logic ``gumtik_cal``.
+
+This is a first cut. Every figure below comes from the schematic with estimated wire
+loads, and the comparator has not been drawn yet. Rows that are not met are listed in the
+results table and in the pending list of the sign-off configuration.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - Supply (vdda, vddd, one level)
+     - 1.08 to 1.32 V
+   * - Temperature
+     - -40 to 125 C
+   * - Input window
+     - vrefl = 0.10 V to vrefh = 0.42 V, 20 mV LSB
+   * - Thresholds
+     - tap k = vrefl + k x 20 mV, k = 1 to 15
+   * - Sample rate
+     - 100 MS/s, one clock
+   * - Latency
+     - the code of the conversion sampled after a rising clock edge is valid from 4 ns
+       after that edge until the next rising edge
+
+Ports of gumtik_adc
+-------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Meaning
+   * - vdda, vddd, vss
+     - supply
+     - comparators, bias and ladder decoupling on vdda; phase generator, SR latches and
+       encoder on vddd
+   * - vin
+     - in
+     - input, 0.10 to 0.42 V; outside the window the code saturates at 0 or 15
+   * - vrefh, vrefl
+     - in
+     - ladder ends, driven from outside (the benches use 10 ohm sources)
+   * - clk
+     - in
+     - 100 MHz CMOS clock; the input is sampled about 0.9 ns after the rising edge
+   * - cal
+     - in
+     - 1 puts each comparator's own tap on both inputs and adds the half-step trim
+   * - trim1_0 to trim15_3
+     - in
+     - trim bits, comparator k bit b; a higher code is meant to raise that comparator's
+       threshold
+   * - d0 to d3
+     - out
+     - binary code, d3 the MSB
+   * - therm1 to therm15
+     - out
+     - latched decisions, 1 when vin is above tap k
+
+Ports of gumtik_cal
+-------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Meaning
+   * - clk
+     - in
+     - 1
+     - converter clock
+   * - rst_n
+     - in
+     - 1
+     - asynchronous reset, active low, released through a two-stage synchroniser
+   * - recal
+     - in
+     - 1
+     - one-cycle request for a new calibration
+   * - therm
+     - in
+     - 15
+     - comparator decisions, sampled on the falling clock edge
+   * - cal
+     - out
+     - 1
+     - calibration mode
+   * - trim
+     - out
+     - 60
+     - codes, comparator k bit b at trim[4(k-1)+b]
+   * - done
+     - out
+     - 1
+     - calibration finished; d is valid only while done is high
+
+Calibration
+-----------
+
+After reset release, or a recal pulse, the logic sets cal and runs a successive-approximation
+search on all fifteen codes at once, from bit 3 to bit 0. For each trial bit it waits two
+cycles and then counts 31 decisions; at least 16 ones keep the bit. cal falls after bit 0,
+and done rises two full cycles later, because the first conversions after cal falls still
+hold the tap on the vin side. The search takes 135 cycles (1.35 us at 100 MHz) in the
+Icarus testbench of the logic. You must take codes only while done is high, and you
+should request recal after a large temperature change. The allowed change has not been
+computed yet.
+
+Results
+-------
+
+RESULTS_TABLE
+
+Known limitations
+-----------------
+
+- The trim array does not yet give the step it must. Codes 0 to 15 move the threshold by
+  less than 1 mV at tt, and the sign changes with corner, so calibration cannot remove the
+  offset. See the design notes.
+- The decision time misses its 2.0 ns limit at tt and slow_cold.
+- In the converter the thresholds sit 5 to 16 mV above their taps at tt, while a single
+  comparator on the offset bench shows about 1 mV. The cause is not found yet.
