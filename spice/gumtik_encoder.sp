@@ -6,12 +6,12 @@
 .subckt gumtik_sr vddd vss srl outp outn q qb
 
 * set sense, outp high and outn low
-xset_pre set_b srl vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ recharges 3 fF within the 5 ns off phase
-xset_keep set_b set vddd vddd sg13_lv_pmos w=0.15u l=1u ng=1 $ keeper, 2 uA at slow_cold, only holds off leakage
+xset_pre set_b srl vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ recharges the sense node in the 5 ns off phase
+xset_keep set_b set vddd vddd sg13_lv_pmos w=0.15u l=1u ng=1 $ keeper, weak and long so a write wins at a 0.7 V winner, slow_cold
 xset_inv_p set set_b vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xset_inv_n set set_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-xset_foot set_b srl set_mid vss sg13_lv_nmos w=1u l=0.13u ng=1 $ footer, twice the sense device so the stack stays fast
-xset_diff set_mid outp outn vss sg13_lv_nmos w=1u l=0.13u ng=1 $ 1.5 fF on outp, 0.15 V overdrive with a 0.7 V winner at slow_cold
+xset_foot set_b srl set_mid vss sg13_lv_nmos w=1u l=0.13u ng=1 $ footer, as wide as the sense device
+xset_diff set_mid outp outn vss sg13_lv_nmos w=1u l=0.13u ng=1 $ width sets the write at low overdrive, 0.5 to 0.6 ns from a 0.6 V difference to q at slow_cold
 
 * reset sense, outn high and outp low
 xrst_pre reset_b srl vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1

@@ -23,11 +23,11 @@ xazn_pa az_b ckb vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 $ drives the driver di
 xazn_pb az_b evb vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1
 xazn_na az_b ckb azn_mid vss sg13_lv_nmos w=2u l=0.13u ng=1 $ series pair at twice the inverter width
 xazn_nb azn_mid evb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xaz_p az az_b vddd vddd sg13_lv_pmos w=8u l=0.13u ng=1 $ driver, 100 ps edges into 115 fF at tt, sets the front-edge gaps
+xaz_p az az_b vddd vddd sg13_lv_pmos w=8u l=0.13u ng=1 $ driver, 110 to 150 ps edges into 115 fF at tt
 xaz_n az az_b vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 
-* pre-charge timer, az delayed by about 1.1 ns
-xpc1_p pc1 az vddd vddd sg13_lv_pmos w=0.3u l=0.9u ng=1 $ long channel, about 0.27 ns a stage and nearly flat over corners
+* pre-charge timer, az delayed
+xpc1_p pc1 az vddd vddd sg13_lv_pmos w=0.3u l=0.9u ng=1 $ long channel, 1.5 ns pre-charge at tt and 1.8 ns at slow_cold
 xpc1_n pc1 az vss vss sg13_lv_nmos w=0.3u l=0.9u ng=1
 xpc2_p pc2 pc1 vddd vddd sg13_lv_pmos w=0.3u l=0.9u ng=1
 xpc2_n pc2 pc1 vss vss sg13_lv_nmos w=0.3u l=0.9u ng=1
@@ -45,7 +45,7 @@ xhdrn_pa hdrn_mid az_b vddd vddd sg13_lv_pmos w=2.4u l=0.13u ng=1 $ series pair,
 xhdrn_pb hdr_n q hdrn_mid vddd sg13_lv_pmos w=2.4u l=0.13u ng=1
 xhdrn_na hdr_n az_b vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1
 xhdrn_nb hdr_n q vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1
-xhdr_p hdr_b hdr_n vddd vddd sg13_lv_pmos w=6u l=0.13u ng=1 $ driver, 120 ps edges into 115 fF at tt
+xhdr_p hdr_b hdr_n vddd vddd sg13_lv_pmos w=6u l=0.13u ng=1 $ driver, 130 ps edges into 115 fF at tt
 xhdr_n hdr_b hdr_n vss vss sg13_lv_nmos w=3u l=0.13u ng=1
 
 * pd waits for hdr_b through two more stages, so the headers are off before x is pulled low
@@ -61,11 +61,11 @@ xpdn_pc pd_b hdrd2 vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1
 xpdn_na pd_b ckb pdn_m1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 $ series stack of three
 xpdn_nb pdn_m1 q pdn_m2 vss sg13_lv_nmos w=2.5u l=0.13u ng=1
 xpdn_nc pdn_m2 hdrd2 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1
-xpd_p pd pd_b vddd vddd sg13_lv_pmos w=8u l=0.13u ng=1 $ driver, 100 ps edges into 115 fF at tt, sets the front-edge gaps
+xpd_p pd pd_b vddd vddd sg13_lv_pmos w=8u l=0.13u ng=1 $ driver, 110 to 150 ps edges into 115 fF at tt
 xpd_n pd pd_b vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 
-* window timer, az low delayed by about 0.55 ns
-xwd1_p wd1 azb vddd vddd sg13_lv_pmos w=0.3u l=0.6u ng=1 $ long channel, sets the sample window
+* window timer, az low delayed
+xwd1_p wd1 azb vddd vddd sg13_lv_pmos w=0.3u l=0.6u ng=1 $ long channel, window 0.44 ns at tt and 0.58 ns at slow_cold
 xwd1_n wd1 azb vss vss sg13_lv_nmos w=0.3u l=0.6u ng=1
 xwd2_p wd2 wd1 vddd vddd sg13_lv_pmos w=0.3u l=0.6u ng=1
 xwd2_n wd2 wd1 vss vss sg13_lv_nmos w=0.3u l=0.6u ng=1
@@ -81,7 +81,7 @@ xsmpn_pc smp_b wbar vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1
 xsmpn_na smp_b azb smpn_m1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 $ series stack of three
 xsmpn_nb smpn_m1 pdb smpn_m2 vss sg13_lv_nmos w=2.5u l=0.13u ng=1
 xsmpn_nc smpn_m2 wbar vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1
-xsmp_p smp smp_b vddd vddd sg13_lv_pmos w=8u l=0.13u ng=1 $ driver, 100 ps edges into 115 fF at tt, sets the front-edge gaps
+xsmp_p smp smp_b vddd vddd sg13_lv_pmos w=8u l=0.13u ng=1 $ driver, 110 to 150 ps edges into 115 fF at tt
 xsmp_n smp smp_b vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 
 * hold = w and ck or srl, which keeps ev up until srl has fallen
@@ -99,7 +99,7 @@ xevn_pa ev_b smpb vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 $ drives the driver d
 xevn_pb ev_b hold vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1
 xevn_na ev_b smpb evn_mid vss sg13_lv_nmos w=2u l=0.13u ng=1 $ series pair at twice the inverter width
 xevn_nb evn_mid hold vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xev_p ev ev_b vddd vddd sg13_lv_pmos w=8u l=0.13u ng=1 $ driver, 100 ps edges into 115 fF at tt, sets the front-edge gaps
+xev_p ev ev_b vddd vddd sg13_lv_pmos w=8u l=0.13u ng=1 $ driver, 110 to 150 ps edges into 115 fF at tt
 xev_n ev ev_b vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 
 * srl = ck and ev
@@ -109,7 +109,7 @@ xsrln_na srl_a ckb vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1
 xsrln_nb srl_a evb vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1
 xsrlp_p srl_p srl_a vddd vddd sg13_lv_pmos w=1.6u l=0.13u ng=1 $ predriver, fanout 4
 xsrlp_n srl_p srl_a vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1
-xsrl_p srl srl_p vddd vddd sg13_lv_pmos w=6u l=0.13u ng=1 $ driver, 120 ps edges into 115 fF at tt
+xsrl_p srl srl_p vddd vddd sg13_lv_pmos w=6u l=0.13u ng=1 $ driver, 130 ps edges into 115 fF at tt
 xsrl_n srl srl_p vss vss sg13_lv_nmos w=3u l=0.13u ng=1
 
 .ends gumtik_phase
