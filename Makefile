@@ -38,6 +38,8 @@ pytest:
 	$(PYTHON) -m pytest -v tests
 
 signoff: rtl
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \

@@ -125,7 +125,32 @@ computed yet.
 Results
 -------
 
-RESULTS_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Row (limit)
+     - Figure
+     - Source
+   * - Ramp codes and monotonicity, tt (16 codes, 0 reversals)
+     - 16 codes, 0 reversals
+     - schematic, ramp bench at tt
+   * - Same at every corner
+     - fast_hot 16 and 0; slow_cold 15 and 1 (not met)
+     - schematic, ramp bench
+   * - Power at tt, 100 MS/s, ladder excluded (1.2 mW)
+     - 0.66 mW
+     - schematic, ramp bench at tt
+   * - Offset sigma before trim (4 mV)
+     - 2.94 mV at tt, 0.12 V, 30 samples; no threshold found at slow_cold (not met)
+     - schematic, offset bench
+   * - Decision time at slow_cold, 3 mV (2.0 ns)
+     - 3.53 ns at 0.12 V, no decision at 0.40 V (not met)
+     - schematic, decision bench
+   * - Residual offset after calibration (3 mV)
+     - not met, the trim gives no usable step
+     - schematic, calibrate bench
+
+.. image:: transfer_tt.png
 
 Known limitations
 -----------------

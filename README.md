@@ -17,7 +17,25 @@ Gumtik is a 4-bit, 100 MS/s self-calibrating flash quantizer, delivered as hard 
 
 ## Results
 
-RESULTS_TABLE
+Figures come from the schematic with estimated wire loads; the comparator is not drawn yet. Each names the run that made it: `ramp`, `offset`, `decision` and `phase` are benches of `signoff sim signoff/gumtik.toml` at the corner given, run while the blocks were merged, and the whole set is rerun by `make test`.
+
+| row (limit) | figure | source | status |
+|---|---|---|---|
+| ramp codes, tt (16) | 16 codes | schematic, `ramp` at tt | met |
+| ramp monotonic, tt (0 reversals) | 0 | schematic, `ramp` at tt | met |
+| ramp codes, every corner (16) | tt 16, fast_hot 16, slow_cold 15 | schematic, `ramp` | pending |
+| ramp monotonic, every corner (0) | tt 0, fast_hot 0, slow_cold 1 | schematic, `ramp` | pending |
+| power at tt, ladder excluded (1.2 mW) | 0.66 mW | schematic, `ramp` at tt | met |
+| offset sigma before trim (4 mV) | tt 2.94 mV at 0.12 V (30 samples); slow_cold no threshold found | schematic, `offset` | pending (and not extracted) |
+| decision time, slow_cold (2.0 ns) | 3.53 ns at 0.12 V, no decision at 0.40 V | schematic, `decision` | pending (and not extracted) |
+| residual offset after calibration (3 mV) | trim gives no usable step, search ends at code 15 | schematic, `calibrate` | pending |
+| phase gap, every corner (100 ps, own row) | tt 214 ps, slow_cold 334 ps, fast_hot 158 ps | schematic, `phase` | met |
+| sample window, slow_cold (0.5 ns, own row) | 0.58 ns | schematic, `phase` | met |
+| phase generator power, tt (580 uW, own row) | 169 uW | schematic, `phase` | met |
+| linearity, SNDR, model agreement | not built yet | model | pending |
+| calibration time, logic checks, reset, slack, routing | not built yet | logic | pending |
+
+The transfer curve of the typical ramp is in `doc/transfer_tt.png` (schematic, `ramp` at tt).
 
 Only a `signoff run` that ends in `SIGNOFF PASS` is signed off. The run today ends in `SIGNOFF OPEN`: every row that is not met yet, and every part that is not built yet, stands in `signoff/pending` with its reason, and CI prints that list.
 
