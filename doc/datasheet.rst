@@ -10,7 +10,8 @@ remains is trimmed at start-up by a 4-bit MOS-capacitor array on each comparator
 the calibration logic ``gumtik_cal``.
 
 This is a first cut. Every figure below comes from the schematic with estimated wire
-loads, and the comparator has not been drawn yet. Rows that are not met are listed in the
+loads, and the comparator has not been drawn yet. The figures are those of the CI run of
+commit 825f5ad (``signoff run signoff/gumtik.toml`` on a clean clone). Rows that are not met are listed in the
 results table and in the pending list of the sign-off configuration.
 
 Operating conditions
@@ -141,13 +142,15 @@ Results
      - 0.66 mW
      - schematic, ramp bench at tt
    * - Offset sigma before trim (4 mV)
-     - 2.94 mV at tt, 0.12 V, 30 samples; no threshold found at slow_cold (not met)
+     - tt 2.94 and 2.59 mV, fast_hot 4.24 and 2.52 mV at 0.12 and 0.40 V, 30 samples
+       (not met); at slow_cold the bisection ends near zero without a decision
      - schematic, offset bench
    * - Decision time at slow_cold, 3 mV (2.0 ns)
      - 3.53 ns at 0.12 V, no decision at 0.40 V (not met)
      - schematic, decision bench
    * - Residual offset after calibration (3 mV)
-     - not met, the trim gives no usable step
+     - up to 10.7 mV at fast_hot, 0.12 V, 8 samples (not met), because the trim gives
+       no usable step
      - schematic, calibrate bench
 
 .. image:: transfer_tt.png

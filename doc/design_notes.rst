@@ -37,7 +37,10 @@ Gate attenuation
 
 Switch overdrive
    At L = 0.3 um the sampling switch had 0.16 V of overdrive at slow_cold, 0.42 V.
-   L = 0.5 um with W = 4 um gives 0.23 V and 1.1 kohm.
+   L = 0.5 um with W = 4 um gives 0.23 V and 1.1 kohm. The waveforms of the decision bench
+   at slow_cold, 0.40 V, still show the gates at only 0.31 to 0.37 V when ev rises,
+   against 0.403 V on vin, so the sample window does not settle there. The difference
+   between the two gates (about 3 mV) is kept.
 
 Mismatch of the join switches
    With x1 and x2 joined through two tail switches, ten samples at tt gave a 17 mV
@@ -81,6 +84,32 @@ Trim step, not met
    Until then the calibration cannot remove the offset, and the calibrate bench always
    ends at code 15.
 
+   A trim that acts in evaluation only was tried next: unit currents mirrored from vbp are
+   switched into one output during ev, the bit choosing the side, with a half unit that
+   moves side with cal. Results on copies of the offset bench, nominal devices:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Variant
+        - Result
+      * - unit 0.3 um / 1 um, no dump path
+        - tt, 0.26 V: +1.29 mV at code 7, -2.30 mV at code 8; codes 0 and 15 out of
+          the +-40 mV search
+      * - sides swapped, 0.3 um / 2 um
+        - tt, 0.26 V: about -8.7 mV a code overall but +2.4 mV from 7 to 8. The mirrors'
+          charge, held while the switch is open, is dumped on the output at ev and sets
+          the sign
+      * - 0.15 um / 4 um with a dump switch to vss outside ev
+        - tt, 0.26 V: 0.04 mV at code 0 and 1.91 mV at code 15, right sign, far too small
+      * - 0.3 um / 1.8 um with the dump switch
+        - right sign at every corner, but 4.4 mV from 7 to 8 at tt, 9.9 mV at slow_cold
+          0.40 V and 6.9 mV at fast_hot 0.12 V, against 1.3 to 2.6 mV, for 15.5 units of
+          static current a comparator
+
+   The current trim's step follows the pair's conduction, which is weakest at slow_cold,
+   so it grows 2 to 4 times there. No variant meets the step rule yet.
+
 Decision time, not met
    Measured on the decision bench (schematic): 2.31 ns at tt, 0.12 V. At slow_cold,
    0.40 V, q does not reach vddd/2 before srl falls. The winning output climbs only toward
@@ -88,6 +117,49 @@ Decision time, not met
    difference of the outputs above VTN. Attempts: the tail-node boost and a larger
    sampling switch whose charge lowers the gates took the slow_cold decision with 0.4 V
    of difference from 2.9 to 1.8 ns with ideal phases, but not with the real SR latch.
+
+   The waveforms of a late cycle at slow_cold, 0.40 V, show x reaching only about 0.91 V.
+   The outputs kick the floating gates through the pair's drain capacitance (the winner's
+   gate rises about 40 mV and the loser's falls), so the loser's input device takes most of
+   the 14 uA tail and the winner climbs at about 0.1 V/ns. A late PMOS cross-coupled
+   pull-up, enabled with the NMOS pair, was tried on copies of the comparator and the
+   decision bench (schematic):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Pull-up W/L
+        - Corner, tap
+        - decision_ns
+      * - none (committed design)
+        - tt, 0.12 V
+        - 2.31
+      * - none (committed design)
+        - slow_cold, 0.40 V
+        - no decision before srl falls
+      * - 1 um / 0.3 um
+        - slow_cold, 0.40 V
+        - 2.07
+      * - 2 um / 0.3 um
+        - slow_cold, 0.40 V
+        - 1.92
+      * - 2 um / 0.3 um
+        - slow_cold, 0.12 V
+        - 1.72
+      * - 2 um / 0.3 um
+        - tt, 0.12 V
+        - 1.27
+      * - 4 um / 0.3 um
+        - slow_cold, 0.40 V
+        - 1.87
+      * - 3 um / 0.5 um
+        - slow_cold, 0.40 V
+        - 2.14
+
+   The 2 um / 0.3 um pull-up meets the limit with only 0.08 ns of margin, and on four tt
+   samples at 0.12 V it raised the offset sigma from 1.82 to 2.11 mV. It has not been run
+   on the ramp, offset at slow_cold, calibrate or power, so it is not in the committed
+   comparator yet.
 
 Run time of one offset sample
    Restarting the transient at every bisection step cost 59 s of CPU a sample. One
@@ -173,3 +245,19 @@ Thresholds above their taps
    cause is not found yet. Candidates are the load of 15 comparators on smp (35 fF each,
    against the 5 fF the phase generator was first sized for) and the tap kick of 15 gates
    of about 40 fF.
+
+Offsets at slow_cold that are not thresholds
+   In the CI run, most offset and calibrate samples at slow_cold ended their bisection at
+   +-0.04 mV. The comparator does not decide a small overdrive before srl falls there,
+   so the SR latch keeps its old state, and the bisection, pushed back by the steps it can
+   decide, closes near zero. The printed sigmas (1.40 and 2.20 mV) are therefore not
+   offset figures. The trim sweep shows the same at slow_cold. The benches must print no
+   figure when the latch was not written in a step. That check is listed as open.
+
+CI run time
+-----------
+
+The first whole CI run (``bash .ci/run`` on a clean clone of commit 825f5ad, 8 cores,
+signoff's default parallelism) took 2727 s, about 45 minutes. The offset bench (180 runs
+of about 50 s) and the calibrate bench (48 runs of about 2 minutes) take most of it; the
+slow_cold ramp (about 25 minutes) runs alongside them.

@@ -26,8 +26,8 @@ as such, and its row stands in the pending list of the sign-off configuration.
        so ID/gm stays within about 2x. A half-unit capacitor switched by cal makes the
        search round to the nearest code. The step must stay within 1.3 to 2.6 mV.
      - ``make trim-sweep`` (codes 0, 7, 8, 15 at 0.12, 0.26 and 0.40 V, every corner),
-       results in the trim sweep section of the design notes; calibrate bench at
-       fast_hot 0.12 V and slow_cold 0.40 V.
+       recorded in doc/trim_sweep.md, where every entry misses the rule today; calibrate
+       bench at fast_hot 0.12 V and slow_cold 0.40 V.
    * - R2
      - The trim capacitance also slows the pre-discharge and stores a higher level, which
        acts against its effect in evaluation. At slow_cold, tap 0.40 V, the net step can
@@ -107,14 +107,16 @@ as such, and its row stands in the pending list of the sign-off configuration.
      - high
      - All six lines and their drivers are budgeted together at about 4 pF (0.58 mW).
        Switch widths are chosen from that budget.
-     - phase bench (phase_power_uw, with 15 comparators' load on each line); ramp bench
-       power at tt.
+     - phase bench (phase_power row, 169 uW at tt with the 15 comparators' own phase pins
+       on each line); ramp bench power at tt (0.66 mW).
    * - S2
      - If cal raises the threshold by half a step, the search keeps the code below the
        nearest one, and residuals span -1.5 to -0.5 step.
      - medium
      - cal = 1 lowers the threshold by half a step against cal = 0.
-     - ``make trim-sweep`` prints the half step with its sign; calibrate bench residuals.
+     - Not measured yet: with cal high both gates sample the tap, so the offset bench
+       cannot move the input. The calibrate bench residuals will show it once the trim
+       has a step (pending).
    * - S3
      - Codes found at one temperature are never checked at another, and you are given no
        figure for when to recalibrate.
@@ -127,8 +129,9 @@ as such, and its row stands in the pending list of the sign-off configuration.
        come from a comparator still comparing its tap with itself.
      - high
      - done rises two full cycles after cal falls, and d is valid only while done is high.
-     - Calibration logic testbench (not yet a configuration row, pending with the logic
-       bench); calibrate bench.
+     - An Icarus testbench run while the logic was written (kept outside the repository)
+       showed done rising 20 ns after cal falls. The check of the first code after done
+       waits for the logic bench (pending).
    * - S5
      - Single-comparator benches load the phase lines and vbp with one comparator, so the
        ev edge is faster and the vbp kick smaller than in the converter.

@@ -18,7 +18,7 @@ def run_corner(corner, out, cores):
     command = ["signoff", "sim", "signoff/gumtik.toml", "offset", "--corner", corner,
                "--at", "vcm=" + ",".join(str(tap) for tap in TAPS),
                "--at", "code=" + ",".join(str(code) for code in CODES),
-               "-j", str(cores), "--out", str(out / corner)]
+               "--samples", "0", "-j", str(cores), "--out", str(out / corner)]
     print("running", " ".join(command), flush=True)
     result = subprocess.run(command, capture_output=True, text=True)
     print(result.stdout[-2000:], result.stderr[-2000:], sep="\n", flush=True)

@@ -17,25 +17,27 @@ Gumtik is a 4-bit, 100 MS/s self-calibrating flash quantizer, delivered as hard 
 
 ## Results
 
-Figures come from the schematic with estimated wire loads; the comparator is not drawn yet. Each names the run that made it: `ramp`, `offset`, `decision` and `phase` are benches of `signoff sim signoff/gumtik.toml` at the corner given, run while the blocks were merged, and the whole set is rerun by `make test`.
+Figures come from the schematic with estimated wire loads; the comparator is not drawn yet. Unless marked otherwise, each comes from the CI run of `make test` on a clean clone (commit 825f5ad, `signoff run signoff/gumtik.toml`, 45 minutes on 8 cores). Mismatch figures use 30 fixed-seed samples (offset) or 8 (calibrate) at taps 0.12 and 0.40 V.
 
 | row (limit) | figure | source | status |
 |---|---|---|---|
-| ramp codes, tt (16) | 16 codes | schematic, `ramp` at tt | met |
-| ramp monotonic, tt (0 reversals) | 0 | schematic, `ramp` at tt | met |
-| ramp codes, every corner (16) | tt 16, fast_hot 16, slow_cold 15 | schematic, `ramp` | pending |
-| ramp monotonic, every corner (0) | tt 0, fast_hot 0, slow_cold 1 | schematic, `ramp` | pending |
-| power at tt, ladder excluded (1.2 mW) | 0.66 mW | schematic, `ramp` at tt | met |
-| offset sigma before trim (4 mV) | tt 2.94 mV at 0.12 V (30 samples); slow_cold no threshold found | schematic, `offset` | pending (and not extracted) |
-| decision time, slow_cold (2.0 ns) | 3.53 ns at 0.12 V, no decision at 0.40 V | schematic, `decision` | pending (and not extracted) |
-| residual offset after calibration (3 mV) | trim gives no usable step, search ends at code 15 | schematic, `calibrate` | pending |
-| phase gap, every corner (100 ps, own row) | tt 214 ps, slow_cold 334 ps, fast_hot 158 ps | schematic, `phase` | met |
-| sample window, slow_cold (0.5 ns, own row) | 0.58 ns | schematic, `phase` | met |
-| phase generator power, tt (580 uW, own row) | 169 uW | schematic, `phase` | met |
+| ramp codes, tt (16) | 16 | schematic, ramp bench | met |
+| ramp monotonic, tt (0 reversals) | 0 | schematic, ramp bench | met |
+| ramp codes, every corner (16) | tt 16, fast_hot 16, slow_cold 15 | schematic, ramp bench | missed, pending |
+| ramp monotonic, every corner (0) | tt 0, fast_hot 0, slow_cold 1 | schematic, ramp bench | missed, pending |
+| power at tt, ladder excluded (1.2 mW) | 0.66 mW | schematic, ramp bench | met |
+| offset sigma before trim (4 mV) | tt 2.94 / 2.59 mV, fast_hot 4.24 / 2.52 mV (0.12 / 0.40 V); slow_cold not a threshold | schematic, offset bench | missed, pending; not extracted |
+| decision time, slow_cold (2.0 ns) | 3.53 ns at 0.12 V, no decision at 0.40 V | schematic, decision bench | missed, pending; not extracted |
+| residual offset after calibration (3 mV) | up to 10.7 mV (fast_hot, 0.12 V) | schematic, calibrate bench | missed, pending |
+| phase gap, every corner (100 ps, own row) | tt 214 ps, slow_cold 334 ps, fast_hot 158 ps | schematic, phase bench | met |
+| sample window, slow_cold (0.5 ns, own row) | 0.58 ns | schematic, phase bench | met |
+| phase generator power, tt (580 uW, own row) | 169 uW | schematic, phase bench | met |
 | linearity, SNDR, model agreement | not built yet | model | pending |
 | calibration time, logic checks, reset, slack, routing | not built yet | logic | pending |
 
-The transfer curve of the typical ramp is in `doc/transfer_tt.png` (schematic, `ramp` at tt).
+At slow_cold the comparator does not decide a small overdrive before srl falls, so most offset and calibrate samples there end their bisection near zero. Those figures are printed by the run but are not thresholds. The calibrate bench builds the logic with 3 votes a bit instead of 31, because transistors are noiseless in a transient.
+
+The transfer curve of the typical ramp is in `doc/transfer_tt.png` (schematic, ramp bench at tt, from `signoff sim` before the CI run). The trim sweep is recorded in `doc/trim_sweep.md` (schematic, `make trim-sweep`).
 
 Only a `signoff run` that ends in `SIGNOFF PASS` is signed off. The run today ends in `SIGNOFF OPEN`: every row that is not met yet, and every part that is not built yet, stands in `signoff/pending` with its reason, and CI prints that list.
 
