@@ -161,6 +161,21 @@ Decision time, not met
    on the ramp, offset at slow_cold, calibrate or power, so it is not in the committed
    comparator yet.
 
+Offset sigma at fast_hot, not met
+   The CI run gave 4.24 mV at fast_hot, 0.12 V (30 samples, schematic) against 4 mV, and
+   2.52 to 2.94 mV at the other tt and fast_hot points. The only attempt aimed at the
+   sigma so far is the single x node above (17 mV down to 2.64 mV at tt on ten samples).
+   The next candidates are a larger NMOS pair, whose mismatch the budget puts at 1.4 mV at
+   fast_hot, and a check of how much the ev-released pull-up tried for the decision time
+   adds.
+
+Ramp at slow_cold, not met
+   The slow_cold ramp shows 15 codes and one reversal. Code 15 is never reached by
+   0.424 V, and the first conversion after start-up reads code 2. Both follow from the
+   comparator's slow decision at slow_cold, which leaves the SR latches holding old
+   states. No attempt has been made on the ramp itself; the fix belongs to the decision
+   time above.
+
 Run time of one offset sample
    Restarting the transient at every bisection step cost 59 s of CPU a sample. One
    continuous transient with stop, alter and resume brought it to 48 s, which is still
