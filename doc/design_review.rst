@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan of Gumtik was reviewed before any circuit was drawn. The reviewers had only the
-specification and the plan, and they worked each case by hand calculation (EKV, the process
-specification and the kit's mismatch files). Nothing was simulated in the review. A second
-review of the plan added cases S1 to S5. The table gives each failing case, how severe it
+The plan of Gumtik was reviewed before any circuit was drawn, from the specification and
+the plan alone. Each case was worked by hand calculation (EKV, the process specification
+and the kit's mismatch files), and nothing was simulated in the review. A second review
+of the plan added cases S1 to S5. The table gives each failing case, how severe it
 is, what was changed, and the run that covers it now. A run that is not built yet is named
 as such, and its row stands in the pending list of the sign-off configuration.
 
