@@ -118,8 +118,9 @@ After reset release, or a recal pulse, the logic sets cal and runs a successive-
 search on all fifteen codes at once, from bit 3 to bit 0. For each trial bit it waits two
 cycles and then counts 31 decisions; at least 16 ones keep the bit. cal falls after bit 0,
 and done rises two full cycles later, because the first conversions after cal falls still
-hold the tap on the vin side. The search takes 135 cycles (1.35 us at 100 MHz) in the
-Icarus testbench of the logic. You must take codes only while done is high, and you
+hold the tap on the vin side. The search took 135 cycles (1.35 us at 100 MHz) in an
+Icarus testbench run while the logic was written; that testbench is not in the
+repository, and the logic bench that will hold the calibration time row is not built yet. You must take codes only while done is high, and you
 should request recal after a large temperature change. The allowed change has not been
 computed yet.
 

@@ -250,9 +250,10 @@ Converter
 ---------
 
 Ramp run time
-   The first ramp deck took about 37 minutes at tt (50 ps steps at reltol=1e-4). The ramp
-   now runs at ngspice's default reltol with 0.2 ns steps and 66 conversions, about 12
-   minutes at tt.
+   The first ramp deck (50 ps steps at reltol=1e-4) took 116 s of CPU for its first
+   40 ns at tt, which puts the whole ramp near 37 minutes; that run was stopped. The ramp
+   now runs at ngspice's default reltol with 0.2 ns steps and 66 conversions, and it took
+   12 minutes at tt (signoff sim, schematic).
 
 Thresholds above their taps
    In the first tt ramp the thresholds sat 5.5 to 15.8 mV above their taps (5 mV ramp
