@@ -107,8 +107,8 @@ as such, and its row stands in the pending list of the sign-off configuration.
      - high
      - All six lines and their drivers are budgeted together at about 4 pF (0.58 mW).
        Switch widths are chosen from that budget.
-     - phase bench (phase_power row, 169 uW at tt with the 15 comparators' own phase pins
-       on each line); ramp bench power at tt (0.66 mW).
+     - phase bench (phase_power row, 169 uW at tt on the schematic, with the 15 comparators' own phase pins
+       on each line, CI run); ramp bench power at tt (0.66 mW, schematic, CI run).
    * - S2
      - If cal raises the threshold by half a step, the search keeps the code below the
        nearest one, and residuals span -1.5 to -0.5 step.
