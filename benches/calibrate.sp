@@ -1,71 +1,13 @@
 Gumtik comparator calibration with the start-up logic
 
-* supplies
-vvdda vdda 0 pwl(0 0 1n {vdd})
-vvddd vddd 0 pwl(0 0 1n {vdd})
-vvss vss 0 0
-vdriver vdriver 0 pwl(0 0 1n {vdd})
+.param dv=0
 
-* clock from a CMOS driver through 50 ohm, rising edges at 2 ns and every 10 ns after
-vclock_source clock_source 0 pulse({vdd} 0 2n 100p 100p 4.9n 10n)
-xclock_p clock_driven clock_source vdriver vdriver sg13_lv_pmos w=8u l=0.13u
-xclock_n clock_driven clock_source vss vss sg13_lv_nmos w=4u l=0.13u
-rclock clock_driven clk 50
-
-* input through 50 ohm, moved by the bisection once calibration is done
-vinput input_source 0 {vcm}
-rinput input_source vin 50
-
-* tap through the ladder's Thevenin resistance at mid-scale and its 4.5 pF decoupling
-vtap tap_source 0 {vcm}
-rtap tap_source tap 200
-xctap tap vss cap_cmim w=55u l=55u
+.include benches/comparator_setup.inc
 
 * reset released at 20 ns, no recal
 vreset reset_source 0 pwl(0 0 20n 0 20.1n {vdd})
 vrecal recal_source 0 0
 vfixed fixed_source 0 0
-
-* blocks
-xphase vddd vss clk az hdr_b pd smp ev srl gumtik_phase
-xbias vdda vss vbp gumtik_bias
-xcmp vdda vss vin tap vbp cal az hdr_b pd smp ev trim0 trim1 trim2 trim3 outp outn gumtik_cmp
-xsr vddd vss srl outp outn q qb gumtik_sr
-
-* next stage on the latch outputs, the bubble gate and therm buffer
-xq_load_p q_load q vddd vddd sg13_lv_pmos w=1u l=0.13u
-xq_load_n q_load q vss vss sg13_lv_nmos w=0.5u l=0.13u
-xqb_load_p qb_load qb vddd vddd sg13_lv_pmos w=1u l=0.13u
-xqb_load_n qb_load qb vss vss sg13_lv_nmos w=0.5u l=0.13u
-
-* the other 14 comparators on each phase line, same devices as in gumtik_cmp
-xother_az vss az vss vss sg13_lv_nmos w=8.4u l=0.13u ng=28
-xother_pd vss pd vss vss sg13_lv_nmos w=14u l=0.13u ng=28
-xother_hdr vdda hdr_b vdda vdda sg13_lv_pmos w=28u l=0.13u ng=28
-vother_input other_input 0 {vcm}
-xother_smp other_input smp other_input vss sg13_lv_nmos w=112u l=0.5u ng=28
-xother_evb_p other_evb ev vdda vdda sg13_lv_pmos w=16.8u l=0.13u ng=14
-xother_evb_n other_evb ev vss vss sg13_lv_nmos w=8.4u l=0.13u ng=14
-
-* the other 14 tails on vbp, switched into a resistive stand-in for their pairs
-xother_tail other_t vbp vdda vdda sg13_lv_pmos w=168u l=0.5u ng=56
-xother_boost vss other_t vss vss sg13_lv_nmos w=28u l=2u ng=14
-xother_switch other_x other_evb other_t vdda sg13_lv_pmos w=56u l=0.13u ng=28
-xother_pair other_x vss vss rppd w=2u l=22u
-xother_reset other_x pd vss vss sg13_lv_nmos w=14u l=0.13u ng=28
-
-* the other 14 latches on srl
-xother_srl_n vss srl vss vss sg13_lv_nmos w=28u l=0.13u ng=28
-xother_srl_p vddd srl vddd vddd sg13_lv_pmos w=8.4u l=0.13u ng=28
-
-* routes along the comparator row, estimate
-cwire_az az vss 40f
-cwire_hdr hdr_b vss 40f
-cwire_pd pd vss 40f
-cwire_smp smp vss 40f
-cwire_ev ev vss 40f
-cwire_srl srl vss 40f
-cwire_vbp vbp vss 20f
 
 * calibration logic in Icarus, comparator 1 on q, the other decisions held low
 * The logic is built for this bench with 3 votes a bit in place of 31, because devices are
@@ -81,8 +23,9 @@ adrive [cal_d trim3_d trim2_d trim1_d trim0_d done_d]
 + [cal_out trim3_out trim2_out trim1_out trim0_out done] to_pins
 .model to_pins dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=100p t_fall=100p
 
-* gate output resistance of the logic's drivers
+* gate output resistance of the logic's drivers, half step tied to cal as in the converter
 rcal cal_out cal 1k
+rhalf cal half 1
 rtrim0 trim0_out trim0 1k
 rtrim1 trim1_out trim1 1k
 rtrim2 trim2_out trim2 1k
@@ -94,11 +37,12 @@ rtrim3 trim3_out trim3 1k
 
 .control
 set num_threads=1
-save v(q) v(qb) v(cal) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(reset_source) v(input_source) v(vddd)
+save v(xsr.set_b) v(xsr.reset_b) v(cal) v(done) v(trim0) v(trim1) v(trim2) v(trim3)
++ v(reset_source) v(input_source) v(vddd)
 
 * run until done rises
 stop when v(done) gt 0.5
-tran 20p 1.8u
+tran 20p 1u
 delete all
 let supply = v(vddd)[length(v(vddd)) - 1]
 let half = supply / 2
@@ -122,43 +66,66 @@ if finished
   end
   echo "code = $&code"
 else
-  echo "calibration did not finish by 1.8 us"
+  echo "calibrate: done did not rise by 1 us, no figure"
 end
 
-* bisect on the input, two cycles a step, decisions read 6 ns after a rising edge
-* The transient is paused at each step and vinput moved before it resumes, so the
-* comparator keeps its trim and its mismatch sample.
+* Bisect on the input within 6 mV of the tap, one cycle a step, each step read 7 ns
+* after its rising edge. The transient pauses at each step and vinput moves before it
+* resumes, so the comparator keeps its trim and its mismatch sample. A residual beyond
+* 6 mV, or a step that leaves the SR latch unwritten, gives no figure.
 if finished
-  let low = -40m
-  let high = 40m
+  let low = -6m
+  let high = 6m
   let middle = 0
-  let pause = 8n + 10n * floor((t_done - 2n) / 10n)
+  let unwritten = 0
+  let t_edge = 2n + 10n * floor((t_done - 2n) / 10n) + 10n
+  let t_read = t_edge + 7n
   let step = 0
-  while step lt 11
+  while step lt 9
     if step gt 0
-      let q_now = v(q)[length(v(q)) - 1]
-      let qb_now = v(qb)[length(v(qb)) - 1]
-      if q_now gt qb_now
+      let window = (time gt t_edge - 10n) * (time lt t_edge - 4n)
+      let set_low = vecmin(v(xsr.set_b) + 10 * (1 - window))
+      let reset_low = vecmin(v(xsr.reset_b) + 10 * (1 - window))
+      let above = -1
+      if (set_low lt half) * (reset_low gt half)
+        let above = 1
+      end
+      if (reset_low lt half) * (set_low gt half)
+        let above = 0
+      end
+      if above lt 0
+        let unwritten = step
+        break
+      end
+      if above
         let high = middle
       else
         let low = middle
       end
     end
-    if step lt 10
+    if step lt 8
       let middle = (low + high) / 2
       let level = common + middle
       alter vinput dc = $&level
-      let pause = pause + 20n
-      stop when time gt $&pause
+      stop when time gt $&t_read
       resume
       delete all
+      let t_edge = t_edge + 10n
+      let t_read = t_read + 10n
     end
     let step = step + 1
   end
   let residual_mv = 1000 * (low + high) / 2
-  echo "residual_mv = $&residual_mv"
+  if unwritten gt 0
+    echo "calibrate: bisection step $&unwritten left the SR latch unwritten or wrote both sides, no figure"
+  else
+    if abs(residual_mv) lt 5.9
+      echo "residual_mv = $&residual_mv"
+    else
+      echo "calibrate: no threshold within 6 mV of the tap after calibration"
+    end
+  end
 end
 .endc
-
 
 .end

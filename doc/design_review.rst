@@ -139,3 +139,104 @@ as such, and its row stands in the pending list of the sign-off configuration.
      - The offset, decision and calibrate benches load each phase line with the other 14
        comparators and vbp with 15 tails.
      - offset, decision and calibrate benches.
+
+Review of the first cut
+-----------------------
+
+The landed first cut was then read as netlists and run: the decision bench at slow_cold
+with the inner nodes saved, the pending list and the design notes. A further review worked
+cases by hand against the revised plan. The plan was changed for each case below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R12
+     - Floating gates. At slow_cold, tap 0.12 V, the gates swung 0.045 to 0.128 V during
+       evaluation on their hold capacitors, kicked by the outputs and by x. A 3 mV
+       overdrive was lost, so the decision took 3.53 ns at 0.12 V and never came at
+       0.40 V.
+     - high
+     - The input switches stay closed through evaluation (phase trk), so the gates are
+       driven while the latch decides.
+     - decision bench at slow_cold, both end taps, gate minus source printed at ev and at
+       the decision; decision_time.
+   * - R13
+     - Runt sample pulse. At slow_cold the short sample pulse peaked at 0.78 V of 1.08 V,
+       so the gates held about half of a 0.12 V tap when ev rose, while its width at half
+       swing still passed the sample_window row.
+     - high
+     - trk runs from az's fall to ev's fall, so its driver reaches the rail. The
+       sample_window row is replaced by a row on the closest approach of every phase line
+       to each rail.
+     - phase bench, phase_swing row at every corner; gate settling printed by the offset
+       and decision benches.
+   * - R14
+     - Tail headroom. x reached only 0.76 to 0.92 V at slow_cold, the winner climbed
+       toward it at about 0.1 V/ns, and the tail current fell from 20 uA at tt to 14 uA.
+     - high
+     - A PMOS latch released after the NMOS pair pulls the winner up; the bias is sized
+       for the slow_cold current.
+     - decision bench at slow_cold; tail current printed by the decision bench at every
+       corner.
+   * - R15
+     - Self-cancelling trim. Static MOS capacitors on the outputs raise the level stored in
+       pre-discharge and slow the output in evaluation, and the two nearly cancel: codes 0
+       to 15 moved the threshold under 1 mV, with a sign that changed with corner.
+     - high
+     - The trim acts in one phase only, chosen by a scratch run with ideal switches at
+       three corners and both end taps, then built from MOS devices.
+     - trim bench: trim_step_min, trim_step_max and trim_half_step at codes 0, 7, 8, 15,
+       taps 0.12, 0.26, 0.40 V, every corner; the half step measured on its own pin.
+   * - R16
+     - Undecided steps. A bisection step that did not write the SR latch read its old
+       state, so most slow_cold samples closed at +-0.04 mV and were printed as offsets.
+     - high
+     - The offset, decision, trim and calibrate benches read the SR latch's sense nodes in
+       each step and print no figure when neither side or both were written.
+     - every comparator bench; the planted tail fault (the tail enabled by the wrong
+       phase) must fail decision_time.
+   * - R17
+     - CI time. The first whole run took 45 minutes against 30, before the drawn
+       comparator, the model, agreement, logic and flow benches.
+     - medium
+     - One cycle a bisection step, a shared bench set-up, longest runs first.
+     - wall time of the whole CI run, recorded in the design notes with its longest runs.
+   * - R18
+     - PMOS latch to vdda. A winner held at vdda lets the reference-side input device feed
+       x backward, so the tail limits nothing and about 100 uA flows until ev falls,
+       which puts the converter near 1.33 mW.
+     - high
+     - The PMOS latch's sources go on x, so the static current stays the tail's.
+     - decision bench prints the comparator's own supply current between its decision and
+       ev's fall; power row on the ramp at tt.
+   * - R19
+     - PMOS latch during sensing. Released with the NMOS pair, it would see the stored
+       threshold difference and add its own mismatch unscaled, about 8.5 mV of sigma.
+     - high
+     - It is released only once the NMOS pair has split the outputs.
+     - offset_sigma, 30 samples at every corner and both end taps.
+   * - R20
+     - Phase-line budget. The power table still carried about 1.5 pF a line.
+     - medium
+     - The table takes the measured figure of the phase bench with the real pins.
+     - phase_power row at tt.
+   * - R21
+     - Bias at slow_cold. A resistor-fed diode leg gives about 0.64 of its tt current at
+       slow_cold for any resistor.
+     - medium
+     - The leg is sized for the slow_cold current, and tt and fast_hot carry 1.5 and 2.2
+       times that in power and trim.
+     - tail current printed by the decision bench; power row at tt.
+   * - R22
+     - CI time. The plan's own targets add to about 230 CPU-minutes, and a fault on a ramp
+       row would rerun the longest bench at every corner.
+     - medium
+     - The calibrate bench bisects only within 6 mV of the tap after calibration; faults
+       go on short rows only.
+     - wall time of the whole CI run.

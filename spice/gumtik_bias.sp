@@ -3,9 +3,9 @@
 .subckt gumtik_bias vdda vss vbp
 
 * reference leg
-xmb vbp vbp vdda vdda sg13_lv_pmos w=12u l=0.5u ng=4   ; same device as each tail, 1:1
-xrb vbp vss vss rppd w=0.5u l=56u                      ; 20 uA at tt, 14 uA at slow_cold, 27 uA at fast_hot
+xmb vbp vbp vdda vdda sg13_lv_pmos w=8u l=0.5u ng=4    ; a quarter of each tail, same finger
+xrb vbp vss vss rppd w=0.5u l=80u                      ; about 11 uA at slow_cold, 1.5 and 2.1 times that at tt and fast_hot
 
 * vbp hold
-xcb vdda vbp cap_cmim w=20u l=20u                      ; 0.6 pF against the kick of the 15 tails at ev
+xcb vbp vss cap_cmim w=20u l=20u                      ; 0.6 pF against the tail kick at ev, to vss so vbp settles within 10 ns of power-up
 .ends gumtik_bias

@@ -1,28 +1,27 @@
 * Gumtik phase generator
 
-.subckt gumtik_phase vddd vss clk az hdr_b pd smp ev srl
+.subckt gumtik_phase vddd vss clk az hdr_b pd trk ev srl
 
 * clock input
 xckb_p ckb clk vddd vddd sg13_lv_pmos w=3u l=0.13u ng=1 $ 6 fF on the pin, fanout 3 into the az, pd and srl gates
 xckb_n ckb clk vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
-xck_p ck ckb vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ feeds the hold gate only
-xck_n ck ckb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xck_p ck ckb vddd vddd sg13_lv_pmos w=1.2u l=0.13u ng=1 $ feeds the hold gate only
+xck_n ck ckb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 
-* line feedback, each gate below waits for the line itself
+* line sense inverters
+* Each gate below waits for the line itself, so a slow line delays the next phase.
 xevb_p evb ev vddd vddd sg13_lv_pmos w=0.8u l=0.13u ng=1
 xevb_n evb ev vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1
-xazb_p azb az vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 $ also drives the window timer
-xazb_n azb az vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xpdb_p pdb pd vddd vddd sg13_lv_pmos w=0.8u l=0.13u ng=1
-xpdb_n pdb pd vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1
-xsmpb_p smpb smp vddd vddd sg13_lv_pmos w=0.8u l=0.13u ng=1
-xsmpb_n smpb smp vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1
+xtrkb_p trkb trk vddd vddd sg13_lv_pmos w=0.8u l=0.13u ng=1
+xtrkb_n trkb trk vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1
 
-* az = not ck and not ev, so az rises only after ev has fallen
+* az = not ck and not ev and not trk
 xazn_pa az_b ckb vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 $ drives the driver directly, fanout 4
 xazn_pb az_b evb vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1
-xazn_na az_b ckb azn_mid vss sg13_lv_nmos w=2u l=0.13u ng=1 $ series pair at twice the inverter width
-xazn_nb azn_mid evb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xazn_pc az_b trkb vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1
+xazn_na az_b ckb azn_m1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 $ series stack of three
+xazn_nb azn_m1 evb azn_m2 vss sg13_lv_nmos w=2.5u l=0.13u ng=1
+xazn_nc azn_m2 trkb vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1
 xaz_p az az_b vddd vddd sg13_lv_pmos w=8u l=0.13u ng=1 $ driver, 110 to 150 ps edges into 115 fF at tt
 xaz_n az az_b vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 
@@ -64,40 +63,46 @@ xpdn_nc pdn_m2 hdrd2 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1
 xpd_p pd pd_b vddd vddd sg13_lv_pmos w=8u l=0.13u ng=1 $ driver, 110 to 150 ps edges into 115 fF at tt
 xpd_n pd pd_b vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 
-* window timer, az low delayed
-xwd1_p wd1 azb vddd vddd sg13_lv_pmos w=0.3u l=0.6u ng=1 $ long channel, window 0.44 ns at tt and 0.58 ns at slow_cold
-xwd1_n wd1 azb vss vss sg13_lv_nmos w=0.3u l=0.6u ng=1
-xwd2_p wd2 wd1 vddd vddd sg13_lv_pmos w=0.3u l=0.6u ng=1
-xwd2_n wd2 wd1 vss vss sg13_lv_nmos w=0.3u l=0.6u ng=1
+* trk = not az and not pd and (ck or hold)
+* The hold term keeps the switches closed until srl has fallen, and lets trk fall
+* alongside ev rather than after it.
+xtrkx_pa trkx_m1 az vddd vddd sg13_lv_pmos w=6u l=0.13u ng=2 $ series stack of three, rise matched to the fall
+xtrkx_pb trkx_m2 pd trkx_m1 vddd sg13_lv_pmos w=6u l=0.13u ng=2
+xtrkx_pc trkx ckb trkx_m2 vddd sg13_lv_pmos w=6u l=0.13u ng=2
+xtrkx_pd trkx y trkx_m2 vddd sg13_lv_pmos w=6u l=0.13u ng=2
+xtrkx_na trkx az vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xtrkx_nb trkx pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xtrkx_nc trkx ckb trkx_nm vss sg13_lv_nmos w=2u l=0.13u ng=1
+xtrkx_nd trkx_nm y vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xtrkp_p trk_b trkx vddd vddd sg13_lv_pmos w=12u l=0.13u ng=2 $ predriver, fanout 3
+xtrkp_n trk_b trkx vss vss sg13_lv_nmos w=6u l=0.13u ng=1
+xtrk_p trk trk_b vddd vddd sg13_lv_pmos w=32u l=0.13u ng=4 $ driver, 30 long switches and the route, about 0.65 pF
+xtrk_n trk trk_b vss vss sg13_lv_nmos w=16u l=0.13u ng=2
+
+* settling timer, trk delayed
+xwd1_p wd1 trk vddd vddd sg13_lv_pmos w=0.3u l=0.35u ng=1 $ long channel, sets ev 0.6 ns after trk at tt
+xwd1_n wd1 trk vss vss sg13_lv_nmos w=0.3u l=0.35u ng=1
+xwd2_p wd2 wd1 vddd vddd sg13_lv_pmos w=0.3u l=0.35u ng=1
+xwd2_n wd2 wd1 vss vss sg13_lv_nmos w=0.3u l=0.35u ng=1
 xwb_p wbar wd2 vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ restores the slow edge
 xwb_n wbar wd2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xw_p w wbar vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xw_n w wbar vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-
-* smp = not az and not pd and not w, so the switches close only after az and pd have fallen
-xsmpn_pa smp_b azb vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 $ drives the driver directly, fanout 4
-xsmpn_pb smp_b pdb vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1
-xsmpn_pc smp_b wbar vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1
-xsmpn_na smp_b azb smpn_m1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 $ series stack of three
-xsmpn_nb smpn_m1 pdb smpn_m2 vss sg13_lv_nmos w=2.5u l=0.13u ng=1
-xsmpn_nc smpn_m2 wbar vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1
-xsmp_p smp smp_b vddd vddd sg13_lv_pmos w=8u l=0.13u ng=1 $ driver, 110 to 150 ps edges into 115 fF at tt
-xsmp_n smp smp_b vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xw_p w wbar vddd vddd sg13_lv_pmos w=1.2u l=0.13u ng=1
+xw_n w wbar vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 
 * hold = w and ck or srl, which keeps ev up until srl has fallen
-xy_pa y_mid w vddd vddd sg13_lv_pmos w=1.2u l=0.13u ng=1
-xy_pb y_mid ck vddd vddd sg13_lv_pmos w=1.2u l=0.13u ng=1
-xy_pc y srl y_mid vddd sg13_lv_pmos w=1.2u l=0.13u ng=1
-xy_na y w y_nmid vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-xy_nb y_nmid ck vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-xy_nc y srl vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xhold_p hold y vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xhold_n hold y vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xy_pa y_mid w vddd vddd sg13_lv_pmos w=2.4u l=0.13u ng=1 $ also drives the trk gate, fanout 4
+xy_pb y_mid ck vddd vddd sg13_lv_pmos w=2.4u l=0.13u ng=1
+xy_pc y srl y_mid vddd sg13_lv_pmos w=2.4u l=0.13u ng=1
+xy_na y w y_nmid vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+xy_nb y_nmid ck vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+xy_nc y srl vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+xhold_p hold y vddd vddd sg13_lv_pmos w=1.2u l=0.13u ng=1
+xhold_n hold y vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 
-* ev = not smp and hold, so ev rises only after smp has fallen
-xevn_pa ev_b smpb vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 $ drives the driver directly, fanout 4
+* ev = w and hold
+xevn_pa ev_b w vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 $ drives the driver directly, fanout 4
 xevn_pb ev_b hold vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1
-xevn_na ev_b smpb evn_mid vss sg13_lv_nmos w=2u l=0.13u ng=1 $ series pair at twice the inverter width
+xevn_na ev_b w evn_mid vss sg13_lv_nmos w=2u l=0.13u ng=1 $ series pair at twice the inverter width
 xevn_nb evn_mid hold vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xev_p ev ev_b vddd vddd sg13_lv_pmos w=8u l=0.13u ng=1 $ driver, 110 to 150 ps edges into 115 fF at tt
 xev_n ev ev_b vss vss sg13_lv_nmos w=4u l=0.13u ng=1
