@@ -20,7 +20,7 @@ xz1 g1 az vss vss sg13_lv_nmos w=0.3u l=0.13u          ; gates to vss within the
 xz2 g2 az vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * input pair
-xmp1 outn g1 x vdda sg13_lv_pmos w=8u l=0.2u ng=4     ; gm/ID 18 at 10 uA, 1.6 um2 for 2.5 mV dVt sigma
+xmp1 outn g1 x vdda sg13_lv_pmos w=8u l=0.2u ng=4     ; 1.6 um2 for 2.5 mV dVt sigma
 xmp2 outp g2 x vdda sg13_lv_pmos w=8u l=0.2u ng=4
 
 * headers and pre-discharge
@@ -41,10 +41,11 @@ xe x evb t vdda sg13_lv_pmos w=4u l=0.13u
 * evaluate drivers
 xevbp evb ev vdda vdda sg13_lv_pmos w=1.2u l=0.13u
 xevbn evb ev vss vss sg13_lv_nmos w=0.6u l=0.13u
-* The NMOS pair is released about 0.2 ns after the tail has lifted x, so the
-* input pair has begun to steer the tail before the latch regenerates.
-xevdp evd evb vdda vdda sg13_lv_pmos w=0.6u l=0.3u     ; delay stage, ns falls 0.3 ns after ev at slow_cold
-xevdn evd evb vss vss sg13_lv_nmos w=0.3u l=0.3u
+* The NMOS pair is released as soon as the tail has lifted x, so it draws its
+* cancelling current while the outputs still sit at their stored levels. A later
+* release left more of the PMOS threshold mismatch uncancelled.
+xevdp evd evb vdda vdda sg13_lv_pmos w=0.6u l=0.13u
+xevdn evd evb vss vss sg13_lv_nmos w=0.3u l=0.13u
 xnsp ns evd vdda vdda sg13_lv_pmos w=0.5u l=0.13u
 xnsn ns evd vss vss sg13_lv_nmos w=2u l=0.13u          ; under 20 mV at the tail current
 * The PMOS latch is released from the same edge through a weak, long pull-down, so its
@@ -59,8 +60,8 @@ xmn2 outp outn ns vss sg13_lv_nmos w=4u l=0.5u
 * cross-coupled PMOS pair
 * Its sources go to x, never to vdda, so a winner held at x cannot feed x backward
 * through the other input device and the static current stays the tail's.
-xmq1 outn outp xq vdda sg13_lv_pmos w=2u l=0.3u         ; pulls the winner to x within the decision
-xmq2 outp outn xq vdda sg13_lv_pmos w=2u l=0.3u
+xmq1 outn outp xq vdda sg13_lv_pmos w=1u l=0.3u         ; small, a wider pair loads the outputs and slows the split
+xmq2 outp outn xq vdda sg13_lv_pmos w=1u l=0.3u
 xqs xq rel_b x vdda sg13_lv_pmos w=2u l=0.13u          ; release switch, open through sensing
 
 * trim

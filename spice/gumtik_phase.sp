@@ -80,7 +80,7 @@ xtrk_p trk trk_b vddd vddd sg13_lv_pmos w=32u l=0.13u ng=4 $ driver, 30 long swi
 xtrk_n trk trk_b vss vss sg13_lv_nmos w=16u l=0.13u ng=2
 
 * settling timer, trk delayed
-xwd1_p wd1 trk vddd vddd sg13_lv_pmos w=0.3u l=0.35u ng=1 $ long channel, sets ev 0.6 ns after trk at tt
+xwd1_p wd1 trk vddd vddd sg13_lv_pmos w=0.3u l=0.35u ng=1 $ long channel, ev 0.56 ns after trk at tt and 0.82 ns at slow_cold
 xwd1_n wd1 trk vss vss sg13_lv_nmos w=0.3u l=0.35u ng=1
 xwd2_p wd2 wd1 vddd vddd sg13_lv_pmos w=0.3u l=0.35u ng=1
 xwd2_n wd2 wd1 vss vss sg13_lv_nmos w=0.3u l=0.35u ng=1
