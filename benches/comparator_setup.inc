@@ -1,5 +1,10 @@
 * Gumtik single-comparator set-up
 
+* blocks around the comparator, for configurations that list gumtik_cmp alone
+.include spice/gumtik_phase.sp
+.include spice/gumtik_bias.sp
+.include spice/gumtik_encoder.sp
+
 * supplies, ramped from zero so that every run starts from the same state
 * The comparator under test has a supply of its own, so that its current can be read.
 vvdda vdda 0 pwl(0 0 1n {vdd})

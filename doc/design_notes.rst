@@ -181,6 +181,59 @@ Run time of one offset sample
    continuous transient with stop, alter and resume brought it to 48 s, which is still
    above the 15 s planned.
 
+Comparator with tracked gates
+-----------------------------
+
+The gates are now driven through their input switches from trk's rise to ev's fall, a PMOS
+latch with its sources on x pulls the winner up once the NMOS pair has split the outputs,
+and the tail is biased from a resistor-fed leg sized for slow_cold. Figures in this section
+come from the schematic (``signoff sim`` on the decision, offset and phase benches, or
+scratch decks built from them where marked).
+
+Bias start-up too slow
+   With the cmim from vdda to vbp and a 40 kohm leg, vbp started at vdda after the 1 ns
+   supply ramp and could fall only through the rppd into about 2 pF, a time constant near
+   80 ns, so the tails carried about 1 uA in the first cycles. The cmim now goes from vbp
+   to vss, and vbp settles to 0.52 to 0.57 V within 5 ns at slow_cold.
+
+Slow regeneration at slow_cold
+   With a tail equal to the bias leg (about 10 uA at slow_cold) the outputs split by only
+   0.13 V by ev + 2.5 ns at 0.40 V, a regeneration time constant of about 0.33 ns. The
+   tail is now four times the leg (42 to 53 uA at slow_cold, 0.17 ns). Because the leg gives
+   about 1.5 times its slow_cold current at tt and 2.1 times at fast_hot, the tail carries
+   73 to 78 uA at tt and the converter draws 1.10 mW there (ramp bench, tt).
+
+Decision time set by the NMOS pair
+   With the tail fixed, the time for the outputs to split by 0.5 V (scratch deck,
+   slow_cold, 0.40 V) followed the NMOS pair's gate area: 1.25 ns at 4u/0.3u, 1.42 ns at
+   4u/0.4u, 1.51 ns at 4u/0.5u. A wider or earlier PMOS latch (4u/0.3u) was slower
+   (1.66 ns), because it loads the outputs and takes current from x. The offset moved the
+   other way (8 seeds, tt, 0.12 V: 3.85 mV at 4u/0.5u, 4.24 mV at 4u/0.4u).
+
+NMOS release sets the cancellation
+   The NMOS pair must conduct while the outputs still sit at their stored levels, but only
+   once the input pair is on. Releasing ns straight from ev raised the 8-seed sigma at
+   slow_cold, 0.40 V, from 4.48 to 6.43 mV, and a later release raised it at tt from 4.49
+   to 6.90 mV (4 seeds). ns now falls as x reaches about 0.8 V.
+
+PMOS latch adds no offset
+   With its release switch held open on the same seeds, the tt sigma at 0.12 V was 4.53 mV
+   against 4.49 mV with the latch working (4 seeds).
+
+Evaluate edge kicked the gates
+   A skewed local ev inverter and an 8 um evaluate switch lifted x before ev crossed vdda/2
+   on the pin, and through the switch's Cgd and the pair's Cgs moved both gates by about
+   0.5 mV at ev (0.57 mV at fast_hot). Both were reverted, giving up about 0.1 ns.
+
+trk edge overshoot
+   Without hold capacitors the trk edge lifts each gate about 110 mV above its source
+   through the switch overlap at fast_hot. It settles with a time constant of about 55 ps,
+   so under 0.05 mV is left at ev. Shortening the settling timer would bring it back.
+
+trk fell late
+   trk first fell through the ev line's sense inverter, 0.42 ns after ev at tt, and az rose
+   at 6.16 ns. The trk gate now takes the hold node directly, so trk falls 0.05 ns after ev.
+
 Phase generator, SR latch and encoder
 -------------------------------------
 

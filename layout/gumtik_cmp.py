@@ -1,0 +1,618 @@
+# Gumtik comparator layout
+import argparse
+import math
+import os
+import sys
+
+import gdstk
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import devices
+
+ACTIV, POLY, CONT, M1, VIA1, M2, VIA2, M3 = (1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
+VIA3, M4, VIA4, M5, TOPVIA1, TM1 = (49, 0), (50, 0), (66, 0), (67, 0), (125, 0), (126, 0)
+NWELL, PSD = (31, 0), (14, 0)
+TEXT = {M2: (10, 25), M3: (30, 25)}
+PIN = {M2: (10, 2), M3: (30, 2)}
+
+TRACK = 0.45         # pitch of M2 tracks in units and channels
+SLOT = 0.5           # M3 drop grid, every other position in a row
+WIRE = 0.2           # M2 and M3 signal width
+SPINE = 0.7          # pitch of the side spines
+SUPPLY = 1.0         # width of the supply spines
+MARGIN = 0.6         # space between a unit's diffusion and its column edge
+GAP = 8.0            # width of an empty column
+
+TABLE = {row[0]: row for row in devices.DEVICES}
+CAPS = {row[0]: row for row in devices.CAPACITORS}
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+class Drawing:
+    def __init__(self):
+        self.cell = gdstk.Cell("gumtik_cmp")
+
+    def box(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+    def via(self, layer, x, y, size=0.19):
+        half = size / 2
+        self.box(layer, x - half, y - half, x + half, y + half)
+
+    def label(self, layer, text, x, y):
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=TEXT[layer][0], texttype=TEXT[layer][1]))
+        self.box(PIN[layer], x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+
+
+def polygon_ranges(cell, layer):
+    boxes = []
+    for polygon in cell.polygons:
+        if (polygon.layer, polygon.datatype) == layer:
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            boxes.append((round(x0, 3), round(y0, 3), round(x1, 3), round(y1, 3)))
+    return sorted(set(boxes))
+
+
+class Unit:
+    """One kit device cell with its gate contacts, strips and local M2 tracks."""
+
+    def __init__(self, name, pcell):
+        self.name = name
+        self.pcell = pcell
+        if name in devices.ARRAYS:
+            array = devices.ARRAYS[name]
+            self.strip_nets = list(array["strips"])
+            self.gate_nets = [net for _, net in array["gates"]]
+        else:
+            _, _, _, _, fingers, drain, gate, source = TABLE[name]
+            fingers = devices.FOLDS.get(name, fingers)
+            self.strip_nets = [source if index % 2 == 0 else drain for index in range(fingers + 1)]
+            self.gate_nets = [gate] * fingers
+
+        # Read diffusion, gate fingers and strips from the kit cell
+        activ = polygon_ranges(pcell, ACTIV)
+        metal = polygon_ranges(pcell, M1)
+        self.x0 = min(box[0] for box in activ)
+        self.x1 = max(box[2] for box in activ)
+        self.bottom = min([box[1] for box in activ] + [box[1] for box in metal])
+        self.top = max([box[3] for box in activ] + [box[3] for box in metal])
+        self.gates = [box for box in polygon_ranges(pcell, POLY) if box[1] < self.top and box[3] > self.bottom]
+        self.strips = sorted({(box[0], box[2]) for box in metal})
+        if len(self.gates) != len(self.gate_nets) or len(self.strips) != len(self.strip_nets):
+            sys.exit(f"{name}: kit cell has {len(self.gates)} gates and {len(self.strips)} strips, "
+                     f"the table {len(self.gate_nets)} and {len(self.strip_nets)}")
+
+        # Stack source and drain tracks below the diffusion, gate tracks above
+        self.sd_tracks = list(dict.fromkeys(self.strip_nets))
+        self.gate_tracks = list(dict.fromkeys(self.gate_nets))
+        self.track_y = {}
+        for index, net in enumerate(self.sd_tracks):
+            self.track_y[("sd", net)] = self.bottom - 0.55 - TRACK * index
+        for index, net in enumerate(self.gate_tracks):
+            self.track_y[("gate", net)] = self.top + 0.95 + TRACK * index
+        self.low = self.bottom - 0.55 - TRACK * (len(self.sd_tracks) - 1) - 0.35
+        self.high = self.top + 0.95 + TRACK * (len(self.gate_tracks) - 1) + 0.35
+
+    def width(self):
+        return self.x1 - self.x0 + 2 * MARGIN
+
+    def height(self):
+        return self.high - self.low
+
+    def nets(self):
+        return list(dict.fromkeys(self.sd_tracks + self.gate_tracks))
+
+    def tracks_of(self, net):
+        return [key for key in self.track_y if key[1] == net]
+
+    def draw(self, drawing, origin_x, origin_y, mirror):
+        """Place the unit with its local y = 0 at origin_y, mirrored about it when asked."""
+        sign = -1 if mirror else 1
+        self.place = (origin_x, origin_y, sign)
+        self.span = {}
+
+        def box(layer, x0, y0, x1, y1):
+            drawing.box(layer, origin_x + x0, origin_y + sign * y0, origin_x + x1, origin_y + sign * y1)
+
+        drawing.cell.add(gdstk.Reference(self.pcell, (origin_x, origin_y), x_reflection=mirror))
+
+        # Run each strip down to its own track
+        for (sx0, sx1), net in zip(self.strips, self.strip_nets):
+            center = (sx0 + sx1) / 2
+            y = self.track_y[("sd", net)]
+            box(M1, center - 0.105, y - 0.145, center + 0.105, self.bottom + 0.1)
+            box(VIA1, center - 0.095, y - 0.095, center + 0.095, y + 0.095)
+            self.reach(("sd", net), origin_x + center)
+
+        # Contact each gate and climb to its track
+        for (gx0, gy0, gx1, gy1), net in zip(self.gates, self.gate_nets):
+            center = (gx0 + gx1) / 2
+            pad = max(gx1 - gx0, 0.30) / 2
+            base = self.top + 0.18
+            box(POLY, gx0, gy1 - 0.01, gx1, base + 0.01)
+            box(POLY, center - pad, base, center + pad, base + 0.32)
+            box(CONT, center - 0.08, base + 0.07, center + 0.08, base + 0.23)
+            y = self.track_y[("gate", net)]
+            box(M1, center - 0.105, base + 0.02, center + 0.105, y + 0.145)
+            box(VIA1, center - 0.095, y - 0.095, center + 0.095, y + 0.095)
+            self.reach(("gate", net), origin_x + center)
+
+    def reach(self, key, x):
+        low, high = self.span.get(key, (x, x))
+        self.span[key] = (min(low, x), max(high, x))
+
+    def draw_tracks(self, drawing):
+        """Draw each track from its first to its last via, once the drops are placed."""
+        _, origin_y, sign = self.place
+        for key, (low, high) in self.span.items():
+            y = origin_y + sign * self.track_y[key]
+            middle, half = (low + high) / 2, max((high - low) / 2 + 0.2, 0.4)
+            drawing.box(M2, middle - half, y - WIRE / 2, middle + half, y + WIRE / 2)
+
+    def track_at(self, net):
+        origin_x, origin_y, sign = self.place
+        return [origin_y + sign * self.track_y[key] for key in self.tracks_of(net)]
+
+
+class Capacitor:
+    """A MIM capacitor over the row below its channel, with both plates stacked up into it."""
+
+    def __init__(self, name, pcell):
+        self.name = name
+        self.pcell = pcell
+        _, self.w, self.l, self.top_net, self.bottom_net = CAPS[name]
+        self.x0, self.x1 = -0.6, self.w + 0.6
+        self.low, self.high = -0.6, self.l + 0.6
+
+    def width(self):
+        return self.x1 - self.x0 + 2 * MARGIN
+
+    def height(self):
+        return 0.0
+
+    def nets(self):
+        return [self.top_net, self.bottom_net]
+
+
+class Layout:
+    def __init__(self, pcells):
+        self.drawing = Drawing()
+        self.units = {}
+        library = gdstk.read_gds(pcells)
+        cells = {cell.name: cell for cell in library.cells}
+        for _, columns, _, _ in devices.ROWS:
+            for column in columns:
+                for name in column:
+                    pcell = cells["pc_" + name.replace(".", "_")]
+                    if name in CAPS:
+                        self.units[name] = Capacitor(name, pcell)
+                    else:
+                        self.units[name] = Unit(name, pcell)
+        self.routes = []
+        self.spines = []
+        self.shares = {}
+
+    # Route statements
+    def net(self, net, channel, names, at=None, share=None):
+        """Join the units' tracks of net in a channel. at places some units' drops by hand,
+        and share puts the net on another net's track where the two do not overlap."""
+        self.routes.append((net, channel, names, at or {}))
+        if share:
+            self.shares[(channel, net)] = share
+
+    def space(self, channel):
+        """Leave one track of the channel empty."""
+        self.routes.append((("space", len(self.routes)), channel, [], {}))
+
+    def rail(self, names):
+        rows = {}
+        for name in names:
+            rows.setdefault(self.row_of[name], []).append(name)
+        for row, members in rows.items():
+            net = "vss" if devices.ROWS[row][0] == "nmos" else "vdda"
+            self.routes.append((net, ("rail", row), members, {}))
+
+    def spine(self, net, side):
+        self.spines.append((net, side))
+
+    # Place and draw
+    def plan(self):
+        self.row_of = {}
+        self.column_of = {}
+        for row, (_, columns, _, _) in enumerate(devices.ROWS):
+            for index, column in enumerate(columns):
+                for name in column:
+                    self.row_of[name] = row
+                    self.column_of[name] = (row, index)
+
+    def place(self):
+        # Count the drops of each column, one per net and target
+        drops = {}
+        for net, target, names, _ in self.routes:
+            for name in names:
+                drops.setdefault(self.column_of[name], set()).add((net, target))
+
+        # Order channel tracks by first use
+        self.channel_tracks = {}
+        self.track_index = {}
+        for net, target, names, _ in self.routes:
+            if isinstance(target, tuple) or (target, net) in self.track_index:
+                continue
+            tracks = self.channel_tracks.setdefault(target, [])
+            if (target, net) in self.shares:
+                self.track_index[(target, net)] = self.track_index[(target, self.shares[(target, net)])]
+            else:
+                self.track_index[(target, net)] = len(tracks)
+                tracks.append(net)
+
+        # Size columns and centre each row's axis column on x = 0
+        widths = {}
+        starts = []
+        for row, (kind, columns, axis, _) in enumerate(devices.ROWS):
+            for index, column in enumerate(columns):
+                width = max([self.units[name].width() for name in column], default=GAP)
+                count = len(drops.get((row, index), ()))
+                widths[(row, index)] = math.ceil(max(width, 2 * SLOT * (count + 1)) / 0.01) * 0.01
+            row_widths = [widths[(row, index)] for index in range(len(columns))]
+            if axis is None:
+                starts.append(-sum(row_widths) / 2)
+            else:
+                starts.append(-sum(row_widths[:axis]) - row_widths[axis] / 2)
+        self.block_x0 = min(starts)
+        self.block_x1 = max(start + sum(widths[(row, index)] for index in range(len(devices.ROWS[row][1])))
+                            for row, start in enumerate(starts))
+
+        # Stack rows from the bottom, each over its channel and tap rail
+        self.column_box = {}
+        self.rail_y = {}
+        self.channel_y = {}
+        self.row_box = {}
+        self.slots = {}
+        y = 0.0
+        for row, (kind, columns, axis, _) in enumerate(devices.ROWS):
+            if row > 0:
+                count = len(self.channel_tracks.get(row, []))
+                self.channel_y[row] = y + 0.5
+                y += 0.5 + TRACK * max(count - 1, 0) + 0.5
+            if kind != "mim":
+                self.rail_y[row] = y + 0.4
+                y += 1.4
+            x = starts[row]
+            height = 0.0
+            for index, column in enumerate(columns):
+                width = widths[(row, index)]
+                self.column_box[(row, index)] = (x, x + width)
+                height = max(height, sum(self.units[name].height() for name in column))
+                positions = [SLOT * (2 * k + row % 2)
+                             for k in range(math.floor(x / (2 * SLOT)) - 1, math.ceil((x + width) / (2 * SLOT)) + 1)]
+                self.slots[(row, index)] = [p for p in positions if x + 0.4 < p < x + width - 0.4]
+                x += width
+            self.row_box[row] = (y, y + height)
+            y += height
+        self.block_height = y
+
+    def draw_units(self):
+        d = self.drawing
+        for row, (kind, columns, _, edge) in enumerate(devices.ROWS):
+            base, top = self.row_box[row]
+            for index, column in enumerate(columns):
+                x0, x1 = self.column_box[(row, index)]
+                y = base
+                if edge == "top":
+                    y = top - sum(self.units[name].height() for name in column)
+                for position, name in enumerate(column):
+                    unit = self.units[name]
+                    center = (x0 + x1) / 2 - (unit.x0 + unit.x1) / 2
+                    if isinstance(unit, Capacitor):
+                        unit.origin = (snap(center), snap(self.channel_y[row] - 1.5 - unit.l))
+                        d.cell.add(gdstk.Reference(unit.pcell, unit.origin))
+                        continue
+                    if position == 0:
+                        origin = y - unit.low
+                        unit.draw(d, snap(center), snap(origin), False)
+                        y = origin + unit.high
+                    else:
+                        origin = y + unit.high
+                        unit.draw(d, snap(center), snap(origin), True)
+                        y = origin - unit.low
+
+    def draw_rails(self):
+        d = self.drawing
+        for row, (kind, columns, _, _) in enumerate(devices.ROWS):
+            if kind == "mim":
+                continue
+            y = self.rail_y[row]
+            x0, x1 = self.block_x0, self.block_x1
+            d.box(ACTIV, x0, y - 0.3, x1, y + 0.3)
+            count = int((x1 - x0 - 0.3) / 0.36)
+            start = x0 + (x1 - x0 - (count - 1) * 0.36) / 2
+            for index in range(count):
+                d.via(CONT, start + 0.36 * index, y, 0.16)
+            d.box(M1, x0 + 0.02, y - 0.2, x1 - 0.02, y + 0.2)
+            if kind == "nmos":
+                d.box(PSD, x0 - 0.03, y - 0.33, x1 + 0.03, y + 0.33)
+            else:
+                _, top = self.row_box[row]
+                d.box(NWELL, x0 - 0.4, y - 0.7, x1 + 0.4, top + 0.1)
+
+    def draw_routes(self):
+        d = self.drawing
+        self.extent = {}
+        # Reserve the drops placed by hand first. A net may use one position for two
+        # channels, since those drops overlap only each other.
+        chosen = {}
+        owner = {}
+        for net, target, names, at in self.routes:
+            for name, x in at.items():
+                column = self.column_of[name]
+                free = self.slots[column] + [p for (c, p), n in owner.items() if c == column and n == net]
+                if x not in free:
+                    sys.exit(f"{net}: {x} is no free drop position in column {column}")
+                chosen[(net, target, column)] = x
+                owner[(column, x)] = net
+                self.slots[column] = [p for p in self.slots[column] if p != x]
+
+        for net, target, names, _ in self.routes:
+            by_column = {}
+            for name in names:
+                by_column.setdefault(self.column_of[name], []).append(name)
+            for column, members in by_column.items():
+                if (net, target, column) not in chosen:
+                    if not self.slots[column]:
+                        sys.exit(f"{net}: no free slot in column {column}")
+                    # Take the free position nearest the net's own strips and gates
+                    spots = [x for name in members for key, span in getattr(self.units[name], "span", {}).items()
+                             if key[1] == net for x in span]
+                    middle = sum(spots) / len(spots) if spots else self.slots[column][0]
+                    best = min(self.slots[column], key=lambda x: abs(x - middle))
+                    self.slots[column].remove(best)
+                    chosen[(net, target, column)] = best
+                x = chosen[(net, target, column)]
+                ys = []
+                for name in members:
+                    unit = self.units[name]
+                    if isinstance(unit, Capacitor):
+                        ys.append(self.cap_stack(unit, net, target, x))
+                        continue
+                    points = unit.track_at(net)
+                    if not points:
+                        sys.exit(f"{name} has no track for {net}")
+                    for y in points:
+                        d.via(VIA2, x, y)
+                    for key in unit.tracks_of(net):
+                        unit.reach(key, x)
+                    ys.extend(points)
+                if isinstance(target, tuple):
+                    end = self.rail_y[target[1]]
+                    d.via(VIA2, x, end)
+                    d.box(M2, x - 0.15, end - 0.25, x + 0.15, end + 0.25)
+                    d.via(VIA1, x, end)
+                else:
+                    end = self.track_y(target, net)
+                    d.via(VIA2, x, end)
+                    low, high = self.extent.get((target, net), (x, x))
+                    self.extent[(target, net)] = (min(low, x), max(high, x))
+                ys.append(end)
+                d.box(M3, x - WIRE / 2, min(ys) - 0.15, x + WIRE / 2, max(ys) + 0.15)
+
+        for unit in self.units.values():
+            if isinstance(unit, Unit):
+                unit.draw_tracks(d)
+
+    def track_y(self, channel, net):
+        return self.channel_y[channel] + TRACK * self.track_index[(channel, net)]
+
+    def cap_stack(self, cap, net, target, x):
+        """Stack vias from a plate up to the channel track at x and return the track's y."""
+        d = self.drawing
+        ox, oy = cap.origin
+        y = self.track_y(target, net)
+        d.box(M3, x - WIRE / 2, y - 0.4, x + WIRE / 2, y + 0.4)
+        d.box(M4, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        d.via(VIA3, x, y)
+        d.via(VIA4, x, y)
+        if net == cap.bottom_net:
+            d.box(M5, x - 0.3, oy + cap.l + 0.3, x + 0.3, y + 0.3)
+        else:
+            d.box(M5, x - 0.45, y - 0.45, x + 0.45, y + 0.45)
+            d.via(TOPVIA1, x, y, 0.42)
+            d.box(TM1, min(x - 0.9, ox + 0.36), oy + cap.l - 1.0, max(x + 0.9, ox + cap.w - 0.36), y + 0.9)
+        return y
+
+    def draw_channels(self):
+        d = self.drawing
+        # Put the first spine of each side nearest the rows
+        sides = {"left": [], "right": []}
+        for net, side in self.spines:
+            sides[side].append(net)
+        spine_x = {}
+        half = max(-self.block_x0, self.block_x1)
+        for index, net in enumerate(sides["left"]):
+            spine_x[net] = -half - 1.5 - SPINE * index
+        for index, net in enumerate(sides["right"]):
+            spine_x[net] = half + 1.5 + SPINE * index
+        self.spine_x = spine_x
+        self.spine_y = {}
+
+        # Check that nets sharing a track stay apart
+        for (channel, net), other in self.shares.items():
+            low, high = self.extent[(channel, net)]
+            other_low, other_high = self.extent[(channel, other)]
+            if low - 1.1 < other_high and other_low - 1.1 < high:
+                sys.exit(f"{net} and {other} overlap on their shared track")
+
+        for (channel, net), (low, high) in self.extent.items():
+            if net in spine_x:
+                low, high = min(low, spine_x[net]), max(high, spine_x[net])
+            y = self.track_y(channel, net)
+            d.box(M2, low - 0.4, y - WIRE / 2, high + 0.4, y + WIRE / 2)
+
+        for net, x in spine_x.items():
+            ys = [self.track_y(channel, name) for (channel, name) in self.extent if name == net]
+            for row, y in self.rail_y.items():
+                if devices.ROWS[row][0] == "nmos" and net == "vss" or devices.ROWS[row][0] == "pmos" and net == "vdda":
+                    ys.append(y)
+                    d.box(M1, min(x - 0.2, self.block_x0), y - 0.2, max(x + 0.2, self.block_x1), y + 0.2)
+                    d.box(M2, x - 0.15, y - 0.25, x + 0.15, y + 0.25)
+                    d.via(VIA1, x, y)
+            for y in ys:
+                d.via(VIA2, x, y)
+            width = SUPPLY if net in ("vss", "vdda") else WIRE
+            d.box(M3, x - width / 2, min(ys) - 0.15, x + width / 2, max(ys) + 0.15)
+            self.spine_y[net] = min(ys)
+
+    def draw_labels(self):
+        d = self.drawing
+        for port in devices.PORTS:
+            if port in self.spine_x:
+                d.label(M3, port, self.spine_x[port], self.spine_y[port])
+                continue
+            spots = [(c, n) for (c, n) in self.extent if n == port]
+            if not spots:
+                sys.exit(f"port {port} is not routed")
+            channel, _ = spots[0]
+            low, _ = self.extent[spots[0]]
+            d.label(M2, port, low, self.track_y(channel, port))
+
+    def check(self):
+        # Compare arrays and drawn widths with the device table
+        drawn = {}
+        for name in self.units:
+            if name in devices.ARRAYS:
+                array = devices.ARRAYS[name]
+                for owner, _ in array["gates"]:
+                    drawn[owner] = drawn.get(owner, 0) + array["finger_w"]
+            elif name in TABLE:
+                drawn[name] = drawn.get(name, 0) + TABLE[name][2]
+        drawn.pop("dummy", None)
+        for name, array in devices.ARRAYS.items():
+            for index, (owner, gate) in enumerate(array["gates"]):
+                ends = {array["strips"][index], array["strips"][index + 1]}
+                if owner == "dummy":
+                    if ends != {gate}:
+                        sys.exit(f"{name}: dummy finger {index} is not shorted")
+                    continue
+                _, _, _, _, _, drain, gate_net, source = TABLE[owner]
+                if gate != gate_net or ends != {drain, source}:
+                    sys.exit(f"{name}: finger {index} does not match {owner}")
+        wrong = [name for name in TABLE if abs(drawn.get(name, 0) - TABLE[name][2]) > 1e-6]
+        wrong += [name for name in drawn if name not in TABLE]
+        if wrong:
+            sys.exit("drawn width differs from the table: " + ", ".join(wrong))
+
+        # Check every track of every unit is routed
+        routed = {(name, net) for net, _, names, _ in self.routes for name in names}
+        missing = [(name, net) for name, unit in self.units.items() for net in unit.nets()
+                   if (name, net) not in routed]
+        if missing:
+            sys.exit("unrouted: " + ", ".join(f"{name}.{net}" for name, net in missing))
+
+    def write(self, path):
+        library = gdstk.Library("gumtik", unit=1e-6, precision=1e-9)
+        library.add(self.drawing.cell, *self.drawing.cell.dependencies(True))
+        os.makedirs(os.path.dirname(path), exist_ok=True)
+        library.write_gds(path)
+
+
+def route(layout):
+    net, rail, spine, space = layout.net, layout.rail, layout.spine, layout.space
+
+    # Input switches, the two sides on one track with empty tracks around it
+    net("pd", 2, ["xd1", "xd2"])
+    net("az", 2, ["xz1", "xz2"])
+    net("trk", 2, ["xs1", "xs2"])
+    space(2)
+    net("vsel", 2, ["xmuxv", "xmuxt", "xs1"])
+    net("vref", 2, ["xmuxr", "xs2"], share="vsel")
+    space(2)
+
+    # Input mux
+    net("calb", 1, ["xcalp", "xcaln", "xmuxv"])
+    net("vin", 2, ["xmuxv"])
+    net("tap", 2, ["xmuxt", "xmuxr"])
+    net("vdda", 1, ["xmuxr"])
+
+    # Trim bits, inverters to capacitors
+    trim_p = ["trim_outp_left", "trim_outp_right"]
+    trim_n = ["trim_outn_right", "trim_outn_left"]
+    for bit in range(4):
+        inverter = [f"xtrim.xi{bit}p", f"xtrim.xi{bit}n"]
+        net(f"trim{bit}", 1, inverter)
+        net(f"trim_b{bit}", 1, inverter)
+        net(f"trim{bit}", 2, [f"xtrim.xi{bit}n"] + trim_p)
+        net(f"trim_b{bit}", 2, [f"xtrim.xi{bit}n"] + trim_n)
+    net("trim_calb", 1, ["xtrim.xicp", "xtrim.xicn"])
+    net("trim_calb", 2, ["xtrim.xicn", "trim_outp_left"])
+    net("half", 1, ["xtrim.xicp", "xtrim.xicn"])
+    net("half", 2, ["xtrim.xicn", "trim_outn_right"])
+    net("cal", 1, ["xcalp", "xcaln", "xmuxt"])
+
+    # Latches, pair and trim, all in the channel over the latch row. The gates share one
+    # track and each output has its own, with empty tracks between them, so that each side
+    # sees the same neighbours and outp and outn couple little.
+    latch = ["latch_low", "latch_high"]
+    pmos_latch = ["pmos_latch_left", "pmos_latch_right"]
+    pair = ["pair_low", "pair_high"]
+    net("g1", 3, ["xs1", "xz1"] + pair, at={"pair_low": -1.5})
+    net("g2", 3, ["xs2", "xz2"] + pair, at={"pair_low": 1.5}, share="g1")
+    space(3)
+    net("outn", 3, latch + pmos_latch + pair + trim_n,
+        at={"latch_low": -1.0, "pair_low": -0.5, "trim_outn_left": -5.0, "trim_outn_right": 4.0})
+    space(3)
+    net("outp", 3, latch + pmos_latch + pair + trim_p,
+        at={"latch_low": 1.0, "pair_low": 0.5, "trim_outp_left": -4.0, "trim_outp_right": 5.0})
+    space(3)
+    net("ns", 3, latch + ["xnsn", "xnsp"], at={"latch_low": 0.0})
+    net("x", 3, ["xd1", "xd2", "xh1", "xh2", "xe", "xqs"] + pair, at={"pair_low": 2.5})
+    net("t", 3, ["xcb", "xe", "xmt"])
+    net("hdr_b", 3, ["xh1", "xh2"])
+    net("vbp", 3, ["xmt"])
+
+    # PMOS latch source and release. xreln discharges rel_b weakly, so its three devices
+    # are placed together to keep the wire short.
+    net("xq", 3, pmos_latch + ["xqs"])
+    net("rel_b", 3, ["xrelp", "xreln", "xqs"])
+
+    # Evaluate drivers
+    net("ev", 3, ["xevbn", "xevbp"])
+    net("evb", 3, ["xevbn", "xevdn", "xevbp", "xevdp", "xe"])
+    net("evd", 3, ["xevdn", "xnsn", "xevdp", "xnsp", "xrelp", "xreln"])
+
+    # Supplies
+    rail(["xtrim.xi0p", "xtrim.xi1p", "xtrim.xi2p", "xtrim.xi3p", "xtrim.xicp", "xcalp"])
+    rail(["xtrim.xi0n", "xtrim.xi1n", "xtrim.xi2n", "xtrim.xi3n", "xtrim.xicn", "xcaln"])
+    rail(["xz1", "xz2", "xd1", "xd2", "xnsn", "xevbn", "xevdn", "xreln", "xcb"])
+    rail(["xevbp", "xevdp", "xnsp", "xh1", "xh2", "xmt", "xrelp"])
+    spine("vss", "left")
+    spine("vdda", "right")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--pcells", default="build/layout/pcells.gds")
+    parser.add_argument("--out", default="build/gds/gumtik_cmp.gds")
+    args = parser.parse_args()
+
+    layout = Layout(args.pcells)
+    layout.plan()
+    route(layout)
+    layout.check()
+    print(f"{len(layout.units)} units, {len(layout.routes)} routes")
+
+    layout.place()
+    layout.draw_units()
+    layout.draw_rails()
+    layout.draw_routes()
+    layout.draw_channels()
+    layout.draw_labels()
+    layout.write(args.out)
+    print(f"wrote {args.out}: {layout.block_x1 - layout.block_x0:.1f} x {layout.block_height:.1f} um")
+
+
+if __name__ == "__main__":
+    main()
