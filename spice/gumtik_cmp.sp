@@ -48,14 +48,16 @@ xevdp evd evb vdda vdda sg13_lv_pmos w=0.6u l=0.13u
 xevdn evd evb vss vss sg13_lv_nmos w=0.3u l=0.13u
 xnsp ns evd vdda vdda sg13_lv_pmos w=0.5u l=0.13u
 xnsn ns evd vss vss sg13_lv_nmos w=2u l=0.13u          ; under 20 mV at the tail current
-* The PMOS latch is released from the same edge through a weak, long pull-down, so its
+* The PMOS latch is released from the same edge through a slow pull-down, so its
 * switch closes after ns has fallen and the NMOS pair has begun to split the outputs.
 xrelp rel_b evd vdda vdda sg13_lv_pmos w=0.3u l=0.13u
-xreln rel_b evd vss vss sg13_lv_nmos w=0.15u l=1u     ; trips late and falls slowly
+xreln rel_b evd vss vss sg13_lv_nmos w=0.3u l=0.5u    ; falls 0.04 ns after ns, 0.17 ns with 10 fF of wire
 
 * cross-coupled NMOS pair
-xmn1 outn outp ns vss sg13_lv_nmos w=4u l=0.5u         ; 2 um2 for 3.9 mV dVt sigma
-xmn2 outp outn ns vss sg13_lv_nmos w=4u l=0.5u
+* This pair, not the input pair, sets most of the offset. With it at 4u/0.5u, a larger
+* input pair (16u/0.2u) or a smaller one (4u/0.4u) raised the offset instead of lowering it.
+xmn1 outn outp ns vss sg13_lv_nmos w=6u l=0.5u ng=2    ; 3 um2 for 3.2 mV dVt sigma, decision 1.94 ns at slow_cold
+xmn2 outp outn ns vss sg13_lv_nmos w=6u l=0.5u ng=2
 
 * cross-coupled PMOS pair
 * Its sources go to x, never to vdda, so a winner held at x cannot feed x backward
