@@ -234,6 +234,61 @@ trk fell late
    trk first fell through the ev line's sense inverter, 0.42 ns after ev at tt, and az rose
    at 6.16 ns. The trk gate now takes the hold node directly, so trk falls 0.05 ns after ev.
 
+The NMOS pair sets the offset
+   The first tracked-gate core gave 8-seed sigmas of 4.48 mV at slow_cold, 0.40 V and
+   4.24 mV at fast_hot, 0.12 V. A larger input pair (16u/0.2u) raised the slow_cold figure
+   to 5.98 mV, and a pair of equal area at 4u/0.4u to 6.29 mV, so the input pair is not the
+   term. Enlarging the NMOS pair brought it to 2.45 mV at 8u/0.5u and 2.53 mV at 6u/0.5u.
+   6u/0.5u was kept, because 8u/0.5u took the decision time to 2.11 ns at 0.40 V. With
+   16 seeds the sigma is 2.54 / 2.50 mV at tt, 2.55 / 3.01 mV at slow_cold and
+   3.09 / 2.69 mV at fast_hot (taps 0.12 / 0.40 V, offset bench, schematic).
+
+Systematic mean
+   The nominal threshold sits 1 to 3 mV above the tap. A scratch bench that fed vin through
+   the tap's own network (200 ohm and 4.5 pF) took the mean at tt, 0.12 V from 1.47 to
+   0.09 mV with the trim removed, so the switch charge splits unevenly between the 50 ohm
+   input source and the decoupled tap. The mid code adds about 0.4 mV, because it puts one
+   trim unit more on outp.
+
+Release pull-down stalled under wire load
+   rel_b fell 0.40 ns after ev on the schematic but 1.04 ns after ev with 10 fF of wire on
+   the node, through a 0.15u/1u device. At 0.3u/0.5u it falls at 0.29 and 0.65 ns.
+
+Faster evaluate chain raised the offset
+   Doubling the evb, evd and ns drivers moved ns forward and raised the sigma at
+   slow_cold, 0.40 V from 4.49 to 5.11 mV for at most 0.12 ns. The chain was kept.
+
+Comparator layout
+-----------------
+
+The comparator with its trim is drawn by layout/gumtik_cmp.py from the kit's PCells, and
+checked by ``signoff run signoff/gumtik_cmp.toml``. Figures below come from the extracted
+netlist unless marked.
+
+Output wiring in the first floorplan
+   outp and outn first ran in two channels joined at the block edges, and every unit track
+   spanned its whole column. outp carried 45 fF and outn 40 fF of wiring, and the 5 fF
+   difference acted as offset. Both outputs now share one channel with mirrored drops and
+   tracks only between their first and last via, about 20 fF each within 0.2 fF.
+
+Track neighbours set an offset
+   g2's track lay beside ns and coupled 3.6 fF to it while g1 had no such neighbour, and the
+   extracted threshold sat 4.4 mV below the schematic's at slow_cold, 0.40 V. g1 and g2 now
+   share one track, vsel and vref another, each with empty tracks beside it (0.6 mV).
+   Shielding with vss tracks raised the gate load from 14 to 23 fF and was dropped.
+
+Weak release node
+   rel_b carried 21 fF with its devices at opposite ends of two rows, and the PMOS latch was
+   not released within the window. With the three devices together it carries 4.3 fF.
+
+Dummies on vdda failed LVS
+   Dummy fingers with their gate on vdda were extracted as two extra PMOS devices. Each
+   dummy's gate now sits on its own source and drain net, so the match drops it.
+
+Substrate marker in the PMOS PCell
+   The kit's PMOS PCell draws a Substrate shape over its last drain pad. The assembly keeps
+   only the drawing layers of each device.
+
 Phase generator, SR latch and encoder
 -------------------------------------
 
