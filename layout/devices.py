@@ -38,14 +38,14 @@ DEVICES = [
 
     # PMOS latch release
     ("xrelp", "pmos", 0.3, 0.13, 1, "rel_b", "evd", "vdda"),
-    ("xreln", "nmos", 0.15, 1, 1, "rel_b", "evd", "vss"),
+    ("xreln", "nmos", 0.3, 0.5, 1, "rel_b", "evd", "vss"),
     ("xqs", "pmos", 2, 0.13, 1, "xq", "rel_b", "x"),
     ("xmq1", "pmos", 1, 0.3, 1, "outn", "outp", "xq"),
     ("xmq2", "pmos", 1, 0.3, 1, "outp", "outn", "xq"),
 
     # NMOS latch
-    ("xmn1", "nmos", 4, 0.5, 1, "outn", "outp", "ns"),
-    ("xmn2", "nmos", 4, 0.5, 1, "outp", "outn", "ns"),
+    ("xmn1", "nmos", 6, 0.5, 2, "outn", "outp", "ns"),
+    ("xmn2", "nmos", 6, 0.5, 2, "outp", "outn", "ns"),
 
     # trim bit complements
     ("xtrim.xi0p", "pmos", 0.3, 0.13, 1, "trim_b0", "trim0", "vdda"),
@@ -96,11 +96,11 @@ ARRAYS = {
         gates=[("dummy", "outp"), ("xmp2", "g2"), ("xmp1", "g1"),
                ("xmp1", "g1"), ("xmp2", "g2"), ("dummy", "outp")]),
     "latch_low": dict(
-        type="nmos", finger_w=1, l=0.5,
+        type="nmos", finger_w=1.5, l=0.5,
         strips=["outn", "ns", "outp", "ns", "outn"],
         gates=[("xmn1", "outp"), ("xmn2", "outn"), ("xmn2", "outn"), ("xmn1", "outp")]),
     "latch_high": dict(
-        type="nmos", finger_w=1, l=0.5,
+        type="nmos", finger_w=1.5, l=0.5,
         strips=["outp", "ns", "outn", "ns", "outp"],
         gates=[("xmn2", "outn"), ("xmn1", "outp"), ("xmn1", "outp"), ("xmn2", "outn")]),
     "pmos_latch_left": dict(
@@ -130,7 +130,7 @@ def trim_half(side, half_unit):
     return dict(type="nmos", finger_w=0.15, l=0.13, strips=[side] * 17, gates=gates)
 
 
-# Trim sides split in halves and crossed over two columns
+# Trim sides split in halves, stacked outn, outp, outp, outn under the latch
 ARRAYS.update({
     "trim_outp_left": trim_half("outp", True),
     "trim_outn_left": trim_half("outn", False),
@@ -142,20 +142,21 @@ ARRAYS.update({
 FOLDS = {"xmuxv": 4, "xmuxt": 4, "xmuxr": 4, "xs1": 2, "xs2": 2, "xe": 2, "xnsn": 2}
 
 # Rows from the bottom up: well type, columns, the column centred on the block's axis,
-# and the row edge the columns are pushed to. A column of two units stacks the second
-# one mirrored above the first, so their gate tracks face each other. The latch, the
-# trim capacitors and both PMOS pairs share the channel above the latch row, which keeps
-# outp and outn in one channel. A row of kind "mim" lies over the row below its channel.
+# and the row edge the columns are pushed to. A column stacks its units upward, each one
+# after the first mirrored. The trim halves and the NMOS latch form one column on the
+# axis, and the PMOS latch and the input pair another straight above it, so each output
+# is a vertical Metal3 drop per column joined by a short channel stub. Devices on x, ns
+# and the release sit in the columns next to the axis. A row of kind "mim" lies over
+# the row below its channel.
 ROWS = [
     ("pmos", [["xtrim.xi0p"], ["xtrim.xi1p"], ["xtrim.xicp"], ["xcalp"],
               ["xtrim.xi2p"], ["xtrim.xi3p"]], 3, "top"),
     ("nmos", [["xmuxv"], ["xmuxt"], ["xtrim.xi0n"], ["xtrim.xi1n"], ["xtrim.xicn"], ["xcaln"],
               ["xtrim.xi2n"], ["xtrim.xi3n"], ["xmuxr"]], 5, "bottom"),
-    ("nmos", [["xcb"], ["xs1"], ["xz1"], ["xd1"], ["xevbn", "xevdn"],
-              ["trim_outp_left", "trim_outn_left"], ["latch_low", "latch_high"],
-              ["trim_outn_right", "trim_outp_right"], ["xnsn", "xreln"],
-              ["xd2"], ["xz2"], ["xs2"]], 6, "top"),
-    ("pmos", [["xmt"], ["xe"], ["xevbp", "xevdp"], ["xh1"], ["pmos_latch_left"],
-              ["pair_low", "pair_high"], ["pmos_latch_right"], ["xh2"], ["xrelp", "xnsp"],
-              ["xqs"]], 5, "bottom"),
+    ("nmos", [["xcb"], ["xs1"], ["xz1"], ["xevbn", "xevdn"], ["xd1", "xd2"],
+              ["trim_outn_left", "trim_outp_left", "trim_outp_right", "trim_outn_right",
+               "latch_low", "latch_high"], ["xnsn", "xreln"], ["xz2"], ["xs2"]], 5, "top"),
+    ("pmos", [["xmt"], ["xevbp", "xevdp"], ["xe"], ["xh1", "xh2"],
+              ["pmos_latch_left", "pair_low", "pair_high", "pmos_latch_right"],
+              ["xqs"], ["xrelp", "xnsp"]], 4, "bottom"),
 ]

@@ -22,6 +22,7 @@ SPINE = 0.7          # pitch of the side spines
 SUPPLY = 1.0         # width of the supply spines
 MARGIN = 0.6         # space between a unit's diffusion and its column edge
 GAP = 8.0            # width of an empty column
+TALL_ROW = 16.0      # NMOS row height that takes a second tap rail
 
 TABLE = {row[0]: row for row in devices.DEVICES}
 CAPS = {row[0]: row for row in devices.CAPACITORS}
@@ -68,11 +69,15 @@ class Unit:
             array = devices.ARRAYS[name]
             self.strip_nets = list(array["strips"])
             self.gate_nets = [net for _, net in array["gates"]]
+            last = len(array["gates"]) - 1
+            self.tied = {index for index, (owner, _) in enumerate(array["gates"])
+                         if owner == "dummy" and index in (0, last)}
         else:
             _, _, _, _, fingers, drain, gate, source = TABLE[name]
             fingers = devices.FOLDS.get(name, fingers)
             self.strip_nets = [source if index % 2 == 0 else drain for index in range(fingers + 1)]
             self.gate_nets = [gate] * fingers
+            self.tied = set()
 
         # Read diffusion, gate fingers and strips from the kit cell
         activ = polygon_ranges(pcell, ACTIV)
@@ -89,7 +94,8 @@ class Unit:
 
         # Stack source and drain tracks below the diffusion, gate tracks above
         self.sd_tracks = list(dict.fromkeys(self.strip_nets))
-        self.gate_tracks = list(dict.fromkeys(self.gate_nets))
+        self.gate_tracks = list(dict.fromkeys(net for index, net in enumerate(self.gate_nets)
+                                              if index not in self.tied))
         self.track_y = {}
         for index, net in enumerate(self.sd_tracks):
             self.track_y[("sd", net)] = self.bottom - 0.55 - TRACK * index
@@ -130,13 +136,21 @@ class Unit:
             self.reach(("sd", net), origin_x + center)
 
         # Contact each gate and climb to its track
-        for (gx0, gy0, gx1, gy1), net in zip(self.gates, self.gate_nets):
+        for index, ((gx0, gy0, gx1, gy1), net) in enumerate(zip(self.gates, self.gate_nets)):
             center = (gx0 + gx1) / 2
             pad = max(gx1 - gx0, 0.30) / 2
             base = self.top + 0.18
             box(POLY, gx0, gy1 - 0.01, gx1, base + 0.01)
             box(POLY, center - pad, base, center + pad, base + 0.32)
             box(CONT, center - 0.08, base + 0.07, center + 0.08, base + 0.23)
+
+            # Tie an end dummy to its outer strip in Metal1, which saves the output a gate track
+            if index in self.tied:
+                sx0, sx1 = self.strips[0] if index == 0 else self.strips[-1]
+                outer = (sx0 + sx1) / 2
+                box(M1, min(center, outer) - 0.105, base + 0.02, max(center, outer) + 0.105, base + 0.28)
+                box(M1, outer - 0.105, self.top - 0.1, outer + 0.105, base + 0.28)
+                continue
             y = self.track_y[("gate", net)]
             box(M1, center - 0.105, base + 0.02, center + 0.105, y + 0.145)
             box(VIA1, center - 0.095, y - 0.095, center + 0.095, y + 0.095)
@@ -270,6 +284,7 @@ class Layout:
         # Stack rows from the bottom, each over its channel and tap rail
         self.column_box = {}
         self.rail_y = {}
+        self.top_rail_y = {}
         self.channel_y = {}
         self.row_box = {}
         self.slots = {}
@@ -294,7 +309,16 @@ class Layout:
                 x += width
             self.row_box[row] = (y, y + height)
             y += height
+
+            # Give a tall NMOS row a second ptap rail along its top to keep every N+ within LU.b
+            if kind == "nmos" and height > TALL_ROW:
+                self.top_rail_y[row] = y + 0.6
+                y += 1.2
         self.block_height = y
+
+    def tap_rails(self):
+        rails = list(self.rail_y.items()) + list(self.top_rail_y.items())
+        return [(row, devices.ROWS[row][0], y) for row, y in rails]
 
     def draw_units(self):
         d = self.drawing
@@ -323,10 +347,7 @@ class Layout:
 
     def draw_rails(self):
         d = self.drawing
-        for row, (kind, columns, _, _) in enumerate(devices.ROWS):
-            if kind == "mim":
-                continue
-            y = self.rail_y[row]
+        for row, kind, y in self.tap_rails():
             x0, x1 = self.block_x0, self.block_x1
             d.box(ACTIV, x0, y - 0.3, x1, y + 0.3)
             count = int((x1 - x0 - 0.3) / 0.36)
@@ -454,8 +475,8 @@ class Layout:
 
         for net, x in spine_x.items():
             ys = [self.track_y(channel, name) for (channel, name) in self.extent if name == net]
-            for row, y in self.rail_y.items():
-                if devices.ROWS[row][0] == "nmos" and net == "vss" or devices.ROWS[row][0] == "pmos" and net == "vdda":
+            for row, kind, y in self.tap_rails():
+                if kind == "nmos" and net == "vss" or kind == "pmos" and net == "vdda":
                     ys.append(y)
                     d.box(M1, min(x - 0.2, self.block_x0), y - 0.2, max(x + 0.2, self.block_x1), y + 0.2)
                     d.box(M2, x - 0.15, y - 0.25, x + 0.15, y + 0.25)
@@ -561,11 +582,9 @@ def route(layout):
     net("g1", 3, ["xs1", "xz1"] + pair, at={"pair_low": -1.5})
     net("g2", 3, ["xs2", "xz2"] + pair, at={"pair_low": 1.5}, share="g1")
     space(3)
-    net("outn", 3, latch + pmos_latch + pair + trim_n,
-        at={"latch_low": -1.0, "pair_low": -0.5, "trim_outn_left": -5.0, "trim_outn_right": 4.0})
+    net("outn", 3, latch + pmos_latch + pair + trim_n, at={"latch_low": -1.0, "pair_low": -0.5})
     space(3)
-    net("outp", 3, latch + pmos_latch + pair + trim_p,
-        at={"latch_low": 1.0, "pair_low": 0.5, "trim_outp_left": -4.0, "trim_outp_right": 5.0})
+    net("outp", 3, latch + pmos_latch + pair + trim_p, at={"latch_low": 1.0, "pair_low": 0.5})
     space(3)
     net("ns", 3, latch + ["xnsn", "xnsp"], at={"latch_low": 0.0})
     net("x", 3, ["xd1", "xd2", "xh1", "xh2", "xe", "xqs"] + pair, at={"pair_low": 2.5})
