@@ -48,7 +48,7 @@ Mismatch of the join switches
    times its value. The input pair now shares one x node with one tail switch, and ten
    samples at tt, 0.12 V gave 2.64 mV (offset bench, schematic).
 
-Trim step, not met
+First-cut trim step
    The trim capacitance changes the level each output stores in pre-discharge and loads
    the output in evaluation, and the two effects nearly cancel. The net step changes sign
    with corner. Attempts so far, with ideal phases in a scratch harness unless noted:
@@ -257,6 +257,76 @@ Release pull-down stalled under wire load
 Faster evaluate chain raised the offset
    Doubling the evb, evd and ns drivers moved ns forward and raised the sigma at
    slow_cold, 0.40 V from 4.49 to 5.11 mV for at most 0.12 ns. The chain was kept.
+
+Trim by a step at the NMOS release
+----------------------------------
+
+Scratch study with ideal phases
+   Every figure in this table comes from scratch decks with ideal phase sources, on a
+   scratch copy of the first-cut comparator changed toward the tracked-gate core. Each
+   mechanism acted on outp and then on outn, and half the difference of the thresholds is
+   given, in mV, positive when it raises the threshold acting on outp.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Mechanism
+        - tt, 0.12 / 0.40 V
+        - slow_cold
+        - fast_hot
+      * - 1 fF present in pre-charge and pre-discharge only (ideal switch)
+        - -0.46 / -0.98
+        - -0.55 / -1.48
+        - -0.13 / -0.56
+      * - 1 fF present in evaluation only (ideal switch and buffer)
+        - -0.57 / -1.19
+        - -0.26 / -4.93
+        - -2.02 / +0.44
+      * - charge step of 0.1 fF x vdd before evaluation
+        - +0.79 / +1.61
+        - +1.12 / +2.91
+        - +0.30 / +1.19
+      * - minimum NMOS stepped by the comparator's own ns
+        - +2.16 / (0.26 V) +2.27
+        - +2.04 / +4.54
+        - +1.51 / +2.44
+
+   The three capacitor mechanisms spread by 9.6 to 11.7 times over the six points, or
+   change sign, against the factor of 2 that the step rule allows. A step aligned with the
+   fall of ns spread least (within 1.8 except at slow_cold, 0.40 V), and moving it 0.15 ns
+   either way raised the spread to 4 to 7. Replacing the ideal pre-discharge switch by a
+   minimum NMOS added -1.11 to +1.45 mV of charge injection for one unit, as large as the
+   wanted step and of either sign, so no trim device is switched by a phase line.
+
+Chosen trim
+   Each unit is a cell of two minimum NMOS devices coupled through overlap only, one with
+   its gate on the output and one with its gate on a step node, with their channels joined
+   and reset to vdda in pre-charge. The bits select statically which side's cells follow a
+   local copy of the comparator's ns chain. Inverted channels were avoided because their
+   capacitance changes up to 7 times over the output swing. Multi-finger devices coupled
+   less a finger than separate ones, and one select switch for a growing group stepped
+   later, which moved the 7-to-8 step from 0.8 to 6.5 mV between corners. The array now
+   repeats one cell and sizes each select switch with its group.
+
+Trim step, slow_cold at 0.40 V
+   The trim bench (schematic, nominal devices) gives mean steps of 1.67 to 2.47 mV at eight
+   of the nine corner and tap points and half steps of 0.50 to 0.53 steps, but 3.03 mV at
+   slow_cold, 0.40 V, against 2.6 mV. There the tail sits in triode (x reaches about
+   0.97 V of 1.08 V), the pair carries a few uA a side while the outputs resolve, and
+   every trim acting on the outputs is inflated by the same factor. Attempts: the
+   capacitor mechanisms above (spread 9.6 to 11.7), the step timed 0.15 ns earlier or later
+   (spread 4 to 7), and the current trims of the first cut (3.6 times toward this point).
+
+Converter thresholds below their taps
+   A ramp of 0.5 mV a conversion around tap 8 (scratch copy of the ramp bench, tt,
+   schematic) shows the converter's vin node 3.96 mV above its source at ev's rise and up
+   to 49 mV above it during evaluation. When x rises, the 15 input devices couple charge
+   through their gates into vin, which has only the 50 ohm source behind it, while each tap
+   has its own 4.5 pF. The comparators therefore see a higher input than the source, and
+   the threshold, in terms of the source, sits at 254.3 mV against 260.0 mV for tap 8 with
+   the end drops. A 4.5 pF cmim on vin lowered the peak to 19.5 mV but left 7.5 mV at ev and
+   moved the threshold by only 1 mV. The calibration cannot see this term, because cal puts
+   the tap on both gates. The fix is open.
 
 Comparator layout
 -----------------
