@@ -359,6 +359,54 @@ Substrate marker in the PMOS PCell
    The kit's PMOS PCell draws a Substrate shape over its last drain pad. The assembly keeps
    only the drawing layers of each device.
 
+Decision time on the extracted comparator, not met
+   The specification holds the 2.0 ns decision time on the extracted comparator at
+   slow_cold. Each attempt below was measured with the decision bench on the netlist that
+   ``signoff/gumtik_cmp.toml`` extracts (3 mV overdrive, code 8, no mismatch).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - outp / outn wiring
+        - slow_cold, 0.12 / 0.40 V
+      * - rows and channels, outputs in one channel with mirrored drops, first-cut trim
+        - 24.8 / 25.1 fF
+        - no figure / no figure (about 3.0 ns at 3 mV in a scratch deck)
+      * - core drawn as one column, outputs on short Metal3 lines, first-cut trim
+        - 20.6 / 21.1 fF
+        - 2.67 ns / no figure (3.2 ns in a scratch deck)
+      * - core resized against estimated loads of 15 fF on the outputs and x (schematic
+          with scratch capacitors): faster evaluate chain, larger PMOS latch, wider input
+          pair, wider tail, earlier latch release
+        - estimate
+        - best 2.09 / 2.30 ns
+      * - coupling-cell trim drawn in four cell columns a side
+        - 48.7 / 48.9 fF
+        - no figure / no figure; at tt, 0.12 V 2.76 ns with the threshold at 24 mV
+
+   With every wiring capacitor removed from the second extraction the decision took
+   1.88 ns against 1.82 ns on the schematic, so the wiring is the whole gap. At slow_cold,
+   0.40 V the tail sits in triode (x reaches 0.97 V of 1.08 V) and gives about 35 uA, the
+   NMOS latch devices carry about 9 uA each, and the regeneration time constant is about
+   0.22 ns against the 0.11 ns that 1.6 ns would need. More current in regeneration does
+   not fit the power limit (1.10 mW of 1.2 mW at tt). Two changes were not tried: turning
+   the tail off once the outputs have split, which would fund a larger tail, and an SR
+   latch that needs less than an NMOS threshold of output split.
+
+Coupling-cell trim in the layout
+   Drawn in the row and channel style, each of the 62 cells needs a drop for its middle
+   node, which then carries 4.7 to 9.3 fF against a designed coupling of a fraction of a
+   fF, and each cell adds about 0.28 fF directly from its step node to its output. The
+   extracted threshold sits 21 mV above the schematic's at tt. A compact cell, with the
+   NMOS pair and the reset PMOS abutted and the middle node in Metal1 only, is the next
+   step, and the trim bench must then run on the extracted netlist.
+
+Lumped junction on one device
+   Magic puts the whole output node's diffusion (12.7 to 14 um2) on one device whose source
+   and drain are the same net, first a trim finger and now an input pair end dummy. It
+   appears to be counted a second time and costs about 0.3 ns at slow_cold.
+
 Phase generator, SR latch and encoder
 -------------------------------------
 

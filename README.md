@@ -1,6 +1,6 @@
 # Gumtik
 
-Gumtik is a 4-bit, 100 MS/s self-calibrating flash quantizer, delivered as hard IP on IHP SG13G2 (sg13_lv devices, 1.08 to 1.32 V, -40 to 125 C). It is the fast peak-current and over-current quantizer on the shunt channel of a motor-drive gate driver. Fifteen offset-cancelling dynamic latch comparators compare the input (0.10 to 0.42 V, 20 mV LSB) with the taps of an rppd ladder. A start-up calibration trims each comparator's offset with a 4-bit MOS-capacitor array.
+Gumtik is a 4-bit, 100 MS/s self-calibrating flash quantizer, delivered as hard IP on IHP SG13G2 (sg13_lv devices, 1.08 to 1.32 V, -40 to 125 C). It is the fast peak-current and over-current quantizer on the shunt channel of a motor-drive gate driver. Fifteen offset-cancelling dynamic latch comparators compare the input (0.10 to 0.42 V, 20 mV LSB) with the taps of an rppd ladder. Each comparator stores its input devices' thresholds on its outputs before it evaluates, and its gates stay driven through the input switches while the latch decides. A start-up calibration trims each comparator's offset with a 4-bit array of MOS coupling cells, which step one output as the NMOS latch is released.
 
 ```
  vin ─────────────────────────────┬──────── ... ───┐
@@ -10,7 +10,7 @@ Gumtik is a 4-bit, 100 MS/s self-calibrating flash quantizer, delivered as hard 
      └──┬──────────┘             │ +trim    │   │  (k=15)  │               │ SR, bubble,  ├─► therm[15:1]
  vrefl ─┘     gumtik_bias ─ vbp ►│          │   └──────────┘               │ one-hot ROM  │
                                  └────▲─────┘                              └──────┬───────┘
- clk ─► gumtik_phase ─ az hdr_b pd smp ev srl ┘ (to all 15 and the SR latches)   │ therm
+ clk ─► gumtik_phase ─ az hdr_b pd trk ev srl ┘ (to all 15 and the SR latches)   │ therm
  rst_n, recal ─► gumtik_cal (SystemVerilog) ◄─────────────────────────────────────┘
                   └─► cal, trim[15:1][3:0], done
 ```
@@ -43,14 +43,17 @@ Only a `signoff run` that ends in `SIGNOFF PASS` is signed off. The run today en
 
 ## Using it
 
-You need the tools of the chip machine: ngspice 45, Icarus Verilog, Yosys, the IHP SG13G2 kit under `$PDK_ROOT`, and the `signoff` command, which is the project's sign-off and is required. Python 3 with the packages in `requirements.txt` runs the measurement code.
+You need the tools of the chip machine: ngspice 45, Icarus Verilog, Yosys, KLayout with the IHP SG13G2 kit under `$PDK_ROOT`, Magic and netgen, and the `signoff` command, which is the project's sign-off and is required. Python 3 with the packages in `requirements.txt` (gdstk among them) runs the measurement and layout code.
 
 | command | what it does |
 |---|---|
 | `make` | simulates the full-scale ramp at tt and writes `doc/transfer_tt.png` |
-| `make test` | what CI runs: the pytest cases, then `signoff run` on each configuration in `signoff/` |
+| `make test` | what CI runs: the pytest cases, the layout rule check, then `signoff run` on each configuration in `signoff/` |
+| `make layout` | draws the comparator with its trim into `build/gds/gumtik_cmp.gds` |
+| `make layout-check` | measures LU.b and the wide-metal spacing rules on that GDS |
 | `make tables` | gm/ID and delay tables for sg13_lv devices at tt, slow_cold and fast_hot, into `build/tables/` |
-| `make trim-sweep` | thresholds at trim codes 0, 7, 8, 15 and both cal levels, at 0.12, 0.26 and 0.40 V, every corner |
+| `make trim-sweep` | thresholds at every trim code and the half step, at 0.12, 0.26 and 0.40 V, every corner, into `doc/trim_sweep.md` |
+| `make crossings` | the phase, decision and trim benches at the crossings of the ranges, into `doc/crossings.md` |
 | `make rtl` | compiles the calibration logic for Icarus |
 
 `signoff sim signoff/gumtik.toml BENCH --corner tt` runs one bench at one corner while you work. The last line of `signoff run` is the verdict: only `SIGNOFF PASS` is signed off, `SIGNOFF OPEN` means that everything that failed is listed as pending.
@@ -60,10 +63,11 @@ You need the tools of the chip machine: ngspice 45, Icarus Verilog, Yosys, the I
 | path | contents |
 |---|---|
 | `spice/` | one subcircuit a file: ladder, bias, comparator, trim, phase generator, encoder (with the SR latch), and the converter `gumtik_adc` |
+| `layout/` | the comparator's layout script, the kit PCells it uses, and the LU.b and wide-metal rule check |
 | `rtl/` | the calibration logic `gumtik_cal` |
-| `benches/` | ngspice testbenches: ramp, offset, decision, calibrate, phase |
+| `benches/` | ngspice testbenches: ramp, offset, decision, trim, calibrate, phase, with the single-comparator set-up they share |
 | `gumtik/` | Python code that turns a bench record into codes, thresholds, DNL and INL |
 | `sizing/` | the gm/ID and delay table generator |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest cases; `tests/cases/` holds inputs written here |
+| `signoff/` | the sign-off configurations (the converter, and the drawn comparator of kind analog), the locked limits and the pending list; `signoff/crossings/` holds the configuration that `make crossings` runs |
+| `tests/` | pytest cases; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |
 | `doc/` | datasheet notes, design review and design notes |
