@@ -49,12 +49,6 @@ xother_trk other_input trk other_input vss sg13_lv_nmos w=112u l=0.5u ng=28
 xother_evb_p other_evb ev vdda vdda sg13_lv_pmos w=16.8u l=0.13u ng=14
 xother_evb_n other_evb ev vss vss sg13_lv_nmos w=8.4u l=0.13u ng=14
 
-* the other 14 trim arrays on ev and az, their ns copy and reset inverters
-xother_trim_ev_p other_trim_evb ev vdda vdda sg13_lv_pmos w=16.8u l=0.13u ng=14
-xother_trim_ev_n other_trim_evb ev vss vss sg13_lv_nmos w=8.4u l=0.13u ng=14
-xother_trim_az_p other_trim_azb az vdda vdda sg13_lv_pmos w=4.2u l=0.13u ng=14
-xother_trim_az_n other_trim_azb az vss vss sg13_lv_nmos w=2.1u l=0.13u ng=14
-
 * the other 14 tails on vbp, switched into a resistive stand-in for their pairs
 xother_tail other_t vbp vdda vdda sg13_lv_pmos w=448u l=0.5u ng=224
 xother_boost vss other_t vss vss sg13_lv_nmos w=28u l=2u ng=14

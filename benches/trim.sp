@@ -107,12 +107,18 @@ else
       let step_min_mv = mid_step_mv
       let step_max_mv = mean_step_mv
     end
-    let half_step_ratio = (at_mv[2] - at_mv[4]) / mid_step_mv
     echo "mean_step_mv = $&mean_step_mv"
     echo "mid_step_mv = $&mid_step_mv"
     echo "step_min_mv = $&step_min_mv"
     echo "step_max_mv = $&step_max_mv"
-    echo "half_step_ratio = $&half_step_ratio"
+
+    * give the half step in steps, unless codes 7 and 8 share one threshold
+    if abs(mid_step_mv) gt 0.01
+      let half_step_ratio = (at_mv[2] - at_mv[4]) / mid_step_mv
+      echo "half_step_ratio = $&half_step_ratio"
+    else
+      echo "trim: codes 7 and 8 give the same threshold, no half-step figure"
+    end
   end
 end
 .endc

@@ -5,14 +5,15 @@ Gumtik is a 4-bit, 100 MS/s flash quantizer for the shunt channel of a motor-dri
 driver, built as hard IP on IHP SG13G2 with sg13_lv devices. Fifteen offset-cancelling
 latch comparators compare the input with the taps of a 16-segment rppd ladder between
 vrefl and vrefh. Each comparator stores its own input devices' thresholds on its outputs
-before it evaluates, so the input pair's threshold mismatch cancels. The offset that
-remains is trimmed at start-up by a 4-bit MOS-capacitor array on each comparator, set by
-the calibration logic ``gumtik_cal``.
+before it evaluates, so the input pair's threshold mismatch cancels, and its gates stay
+driven through their input switches while the latch decides. The offset that remains is
+meant to be trimmed at start-up by a 4-bit MOS-capacitor array on each comparator's
+outputs, set by the calibration logic ``gumtik_cal``. The array in this release is the
+first cut and gives no usable step (see Known limitations).
 
-This is a first cut. Every figure below comes from the schematic with estimated wire
-loads, and the comparator has not been drawn yet. The figures are those of the CI run of
-commit 825f5ad (``signoff run signoff/gumtik.toml`` on a clean clone). Rows that are not met are listed in the
-results table and in the pending list of the sign-off configuration.
+The comparator with its trim is drawn and passes DRC and LVS, but the converter figures
+below still come from the schematic, because the drawn comparator misses its decision
+time (see Known limitations). Each figure names its run.
 
 Operating conditions
 --------------------
@@ -33,8 +34,8 @@ Operating conditions
    * - Sample rate
      - 100 MS/s, one clock
    * - Latency
-     - the code of the conversion sampled after a rising clock edge is valid from 4 ns
-       after that edge until the next rising edge
+     - the code of the conversion sampled after a rising clock edge is valid until the
+       next rising edge, from 4 ns after that edge at tt and about 4.2 ns at slow_cold
 
 Ports of gumtik_adc
 -------------------
@@ -57,10 +58,12 @@ Ports of gumtik_adc
      - ladder ends, driven from outside (the benches use 10 ohm sources)
    * - clk
      - in
-     - 100 MHz CMOS clock; the input is sampled about 0.9 ns after the rising edge
+     - 100 MHz CMOS clock; the input is sampled as the latch starts to regenerate, about
+       1.0 ns after the rising edge at tt
    * - cal
      - in
-     - 1 puts each comparator's own tap on both inputs and adds the half-step trim
+     - 1 puts each comparator's own tap on both inputs and adds the half-step trim, which
+       lowers the threshold by half a step so that the search rounds to the nearest code
    * - trim1_0 to trim15_3
      - in
      - trim bits, comparator k bit b; a higher code is meant to raise that comparator's
@@ -71,6 +74,49 @@ Ports of gumtik_adc
    * - therm1 to therm15
      - out
      - latched decisions, 1 when vin is above tap k
+
+Timing
+------
+
+The phase generator derives six lines from the clock. Edges are given in ns after the
+rising clock edge, at the farthest comparator's pin with the 15 comparators' and SR
+latches' pins on each line (phase bench, schematic, ``signoff sim`` during design).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - tt
+     - slow_cold
+     - fast_hot
+   * - az falls, pd falls
+     - 0.21, 0.19
+     - 0.31, 0.29
+     - 0.16, 0.15
+   * - trk rises (gates track vin and tap)
+     - 0.45
+     - 0.68
+     - 0.36
+   * - ev rises
+     - 0.99
+     - 1.49
+     - 0.77
+   * - srl falls (SR latches close)
+     - 5.26
+     - 5.39
+     - 5.20
+   * - ev falls, trk falls
+     - 5.58, 5.64
+     - 5.89, 5.94
+     - 5.44, 5.50
+   * - az rises, headers on
+     - 5.83, 5.95
+     - 6.28, 6.46
+     - 5.63, 5.71
+   * - headers off, pd rises
+     - 7.42, 7.68
+     - 8.18, 8.60
+     - 7.20, 7.39
 
 Ports of gumtik_cal
 -------------------

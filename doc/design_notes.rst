@@ -261,6 +261,10 @@ Faster evaluate chain raised the offset
 Trim by a step at the NMOS release
 ----------------------------------
 
+This trim was built, measured on the trim bench and drawn (commits 191db6b and c4958b2),
+but the release keeps the first-cut array, because the converter's ramp does not finish in
+CI with it. The reason is the last note of this section.
+
 Scratch study with ideal phases
    Every figure in this table comes from scratch decks with ideal phase sources, on a
    scratch copy of the first-cut comparator changed toward the tracked-gate core. Each
@@ -298,7 +302,7 @@ Scratch study with ideal phases
    minimum NMOS added -1.11 to +1.45 mV of charge injection for one unit, as large as the
    wanted step and of either sign, so no trim device is switched by a phase line.
 
-Chosen trim
+Coupling-cell trim
    Each unit is a cell of two minimum NMOS devices coupled through overlap only, one with
    its gate on the output and one with its gate on a step node, with their channels joined
    and reset to vdda in pre-charge. The bits select statically which side's cells follow a
@@ -309,13 +313,25 @@ Chosen trim
    repeats one cell and sizes each select switch with its group.
 
 Trim step, slow_cold at 0.40 V
-   The trim bench (schematic, nominal devices) gives mean steps of 1.67 to 2.47 mV at eight
+   With the coupling-cell array, the trim bench (schematic, nominal devices) gave mean steps of 1.67 to 2.47 mV at eight
    of the nine corner and tap points and half steps of 0.50 to 0.53 steps, but 3.03 mV at
    slow_cold, 0.40 V, against 2.6 mV. There the tail sits in triode (x reaches about
    0.97 V of 1.08 V), the pair carries a few uA a side while the outputs resolve, and
    every trim acting on the outputs is inflated by the same factor. Attempts: the
    capacitor mechanisms above (spread 9.6 to 11.7), the step timed 0.15 ns earlier or later
    (spread 4 to 7), and the current trims of the first cut (3.6 times toward this point).
+
+Coupling-cell trim too heavy for the converter
+   The coupling-cell trim adds about 220 devices to each comparator, so the converter grew
+   from about 1,400 to about 4,500 devices. In a whole ``signoff run`` on the working tree
+   (8 cores shared with other runs) none of the three ramps finished within the ramp
+   bench's 40 minutes, against 10 minutes at tt and 23 minutes at slow_cold with the
+   first-cut trim (``signoff sim``, schematic), and one offset sample at slow_cold took
+   about 90 s of CPU against 24 s. The converter therefore keeps the first-cut trim in this
+   release, and the coupling-cell array stays in the repository history (commit 191db6b)
+   with its figures above. A cell with fewer devices a unit (one device a side of each
+   bit, its coupling set by its width) is the next step, and it must be sized on the trim
+   bench and then drawn as a compact cell.
 
 Converter thresholds below their taps
    A ramp of 0.5 mV a conversion around tap 8 (scratch copy of the ramp bench, tt,
@@ -395,7 +411,7 @@ Decision time on the extracted comparator, not met
    latch that needs less than an NMOS threshold of output split.
 
 Coupling-cell trim in the layout
-   Drawn in the row and channel style, each of the 62 cells needs a drop for its middle
+   Drawn (commit c4958b2) in the row and channel style, each of the 62 cells needs a drop for its middle
    node, which then carries 4.7 to 9.3 fF against a designed coupling of a fraction of a
    fF, and each cell adds about 0.28 fF directly from its step node to its output. The
    extracted threshold sits 21 mV above the schematic's at tt. A compact cell, with the

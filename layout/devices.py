@@ -47,6 +47,31 @@ DEVICES = [
     ("xmn1", "nmos", 6, 0.5, 2, "outn", "outp", "ns"),
     ("xmn2", "nmos", 6, 0.5, 2, "outp", "outn", "ns"),
 
+    # trim bit complements
+    ("xtrim.xi0p", "pmos", 0.3, 0.13, 1, "trim_b0", "trim0", "vdda"),
+    ("xtrim.xi0n", "nmos", 0.15, 0.13, 1, "trim_b0", "trim0", "vss"),
+    ("xtrim.xi1p", "pmos", 0.3, 0.13, 1, "trim_b1", "trim1", "vdda"),
+    ("xtrim.xi1n", "nmos", 0.15, 0.13, 1, "trim_b1", "trim1", "vss"),
+    ("xtrim.xi2p", "pmos", 0.3, 0.13, 1, "trim_b2", "trim2", "vdda"),
+    ("xtrim.xi2n", "nmos", 0.15, 0.13, 1, "trim_b2", "trim2", "vss"),
+    ("xtrim.xi3p", "pmos", 0.3, 0.13, 1, "trim_b3", "trim3", "vdda"),
+    ("xtrim.xi3n", "nmos", 0.15, 0.13, 1, "trim_b3", "trim3", "vss"),
+    ("xtrim.xicp", "pmos", 0.3, 0.13, 1, "trim_calb", "half", "vdda"),
+    ("xtrim.xicn", "nmos", 0.15, 0.13, 1, "trim_calb", "half", "vss"),
+
+    # trim capacitors, outp side
+    ("xtrim.xcp0", "nmos", 0.3, 0.13, 1, "outp", "trim0", "outp"),
+    ("xtrim.xcp1", "nmos", 0.6, 0.13, 2, "outp", "trim1", "outp"),
+    ("xtrim.xcp2", "nmos", 1.2, 0.13, 4, "outp", "trim2", "outp"),
+    ("xtrim.xcp3", "nmos", 2.4, 0.13, 8, "outp", "trim3", "outp"),
+    ("xtrim.xcph", "nmos", 0.15, 0.13, 1, "outp", "trim_calb", "outp"),
+
+    # trim capacitors, outn side
+    ("xtrim.xcn0", "nmos", 0.3, 0.13, 1, "outn", "trim_b0", "outn"),
+    ("xtrim.xcn1", "nmos", 0.6, 0.13, 2, "outn", "trim_b1", "outn"),
+    ("xtrim.xcn2", "nmos", 1.2, 0.13, 4, "outn", "trim_b2", "outn"),
+    ("xtrim.xcn3", "nmos", 2.4, 0.13, 8, "outn", "trim_b3", "outn"),
+    ("xtrim.xcnh", "nmos", 0.15, 0.13, 1, "outn", "half", "outn"),
 ]
 
 # MIM capacitors: name, w, l (um), top plate, bottom plate
@@ -89,109 +114,49 @@ ARRAYS = {
 }
 
 
-
-# Trim, local copy of ns and the coupling node reset
-DEVICES += [
-    ("xtrim.xevb_p", "pmos", 1.2, 0.13, 1, "trim_evb", "ev", "vdda"),
-    ("xtrim.xevb_n", "nmos", 0.6, 0.13, 1, "trim_evb", "ev", "vss"),
-    ("xtrim.xevb_load", "pmos", 4, 0.13, 1, "vdda", "trim_evb", "vdda"),
-    ("xtrim.xevd_p", "pmos", 0.6, 0.13, 1, "trim_evd", "trim_evb", "vdda"),
-    ("xtrim.xevd_n", "nmos", 0.3, 0.13, 1, "trim_evd", "trim_evb", "vss"),
-    ("xtrim.xevd_load_p", "pmos", 0.3, 0.13, 1, "vdda", "trim_evd", "vdda"),
-    ("xtrim.xevd_load_n", "nmos", 0.15, 1, 1, "vss", "trim_evd", "vss"),
-    ("xtrim.xns_p", "pmos", 0.5, 0.13, 1, "ns_copy", "trim_evd", "vdda"),
-    ("xtrim.xns_n", "nmos", 2, 0.13, 1, "ns_copy", "trim_evd", "vss"),
-    ("xtrim.xazb_p", "pmos", 0.3, 0.13, 1, "az_b", "az", "vdda"),
-    ("xtrim.xazb_n", "nmos", 0.15, 0.13, 1, "az_b", "az", "vss"),
-]
-
-# Bit complements
-for bit in ["0", "1", "2", "3", "h"]:
-    control = "half" if bit == "h" else f"trim{bit}"
-    DEVICES += [
-        (f"xtrim.xinv{bit}_p", "pmos", 0.3, 0.13, 1, f"{control}_b", control, "vdda"),
-        (f"xtrim.xinv{bit}_n", "nmos", 0.15, 0.13, 1, f"{control}_b", control, "vss"),
-    ]
-
-# Select switches and coupling cells, one group per bit and side. A group on the outp
-# side steps while its control is high, one on the outn side while it is low.
-TRIM_GROUPS = {}
-for bit, width, cells in [("0", 0.3, 2), ("1", 0.6, 4), ("2", 1.2, 8), ("3", 2.4, 16), ("h", 0.15, 1)]:
-    control = "half" if bit == "h" else f"trim{bit}"
-    for side, on, off in [("p", control, f"{control}_b"), ("n", f"{control}_b", control)]:
-        if bit == "h":
-            on, off = off, on
-        group = bit + side
-        step = f"step_{group}"
-        DEVICES += [
-            (f"xtrim.xsel{group}_n", "nmos", width, 0.13, 1, step, on, "ns_copy"),
-            (f"xtrim.xsel{group}_p", "pmos", width, 0.13, 1, step, off, "ns_copy"),
-            (f"xtrim.xoff{group}", "pmos", 0.3, 0.13, 1, step, on, "vdda"),
-        ]
-        names = []
-        for index in range(cells):
-            cell = f"xtrim.xcell{group}{index}"
-            middle = f"middle_{group}{index}"
-            DEVICES += [
-                (f"{cell}.xout", "nmos", 0.15, 0.13, 1, middle, f"out{side}", middle),
-                (f"{cell}.xstep", "nmos", 0.15, 0.13, 1, middle, step, middle),
-                (f"{cell}.xreset", "pmos", 0.15, 0.13, 1, middle, "az_b", "vdda"),
-            ]
-            ARRAYS[cell] = dict(type="nmos", finger_w=0.15, l=0.13, strips=[middle] * 3,
-                                gates=[(f"{cell}.xout", f"out{side}"), (f"{cell}.xstep", step)])
-            names.append(cell)
-        TRIM_GROUPS[group] = names
+def trim_half(side, half_unit):
+    """One half of a trim side in 0.15 um fingers, bit 3 spread evenly, the half unit in the middle."""
+    if side == "outp":
+        bits = {3: ("xtrim.xcp3", "trim3"), 2: ("xtrim.xcp2", "trim2"),
+                1: ("xtrim.xcp1", "trim1"), 0: ("xtrim.xcp0", "trim0")}
+        half = ("xtrim.xcph", "trim_calb")
+    else:
+        bits = {3: ("xtrim.xcn3", "trim_b3"), 2: ("xtrim.xcn2", "trim_b2"),
+                1: ("xtrim.xcn1", "trim_b1"), 0: ("xtrim.xcn0", "trim_b0")}
+        half = ("xtrim.xcnh", "half")
+    order = [3, 2, 3, 1, 3, 2, 3, 0, None, 3, 2, 3, 1, 3, 2, 3]
+    gates = [bits[bit] if bit is not None else (half if half_unit else ("dummy", side))
+             for bit in order]
+    return dict(type="nmos", finger_w=0.15, l=0.13, strips=[side] * 17, gates=gates)
 
 
-def trim_columns(side):
-    """Cells of one side in four columns of at most eight: bit 3 twice, bit 2, then bits 1, 0 and the half unit."""
-    group = TRIM_GROUPS
-    small = group["1" + side] + group["0" + side] + group["h" + side]
-    return [group["3" + side][:8], group["3" + side][8:], group["2" + side], small]
-
-
-def reset_of(cell):
-    return cell + ".xreset"
+# Trim sides split in halves, stacked outn, outp, outp, outn under the latch
+ARRAYS.update({
+    "trim_outp_left": trim_half("outp", True),
+    "trim_outn_left": trim_half("outn", False),
+    "trim_outn_right": trim_half("outn", True),
+    "trim_outp_right": trim_half("outp", False),
+})
 
 # Devices drawn with more fingers than the schematic gives, to keep rows low
-FOLDS = {"xmuxv": 4, "xmuxt": 4, "xmuxr": 4, "xs1": 2, "xs2": 2, "xe": 2, "xnsn": 2,
-         "xtrim.xevb_load": 2, "xtrim.xns_n": 2, "xtrim.xsel3p_n": 2, "xtrim.xsel3p_p": 2,
-         "xtrim.xsel3n_n": 2, "xtrim.xsel3n_p": 2}
-
-# Coupling cell columns beside the core, outp and outn alternating and mirrored about
-# the axis. The reset devices stand in the same order straight above their cells, so
-# that each middle node crosses only the channel between the two rows.
-CELLS_P, CELLS_N = trim_columns("p"), trim_columns("n")
-CELLS_LEFT = [CELLS_N[2], CELLS_P[2], CELLS_N[0], CELLS_P[0]]
-CELLS_RIGHT = [CELLS_N[1], CELLS_P[1], CELLS_N[3], CELLS_P[3]]
-RESETS_LEFT = [[reset_of(cell) for cell in column] for column in CELLS_LEFT]
-RESETS_RIGHT = [[reset_of(cell) for cell in column] for column in CELLS_RIGHT]
-
-
-def select(group, kind):
-    return f"xtrim.xsel{group}_{kind}"
-
+FOLDS = {"xmuxv": 4, "xmuxt": 4, "xmuxr": 4, "xs1": 2, "xs2": 2, "xe": 2, "xnsn": 2}
 
 # Rows from the bottom up: well type, columns, the column centred on the block's axis,
 # and the row edge the columns are pushed to. A column stacks its units upward, each one
-# after the first mirrored. The NMOS latch and the PMOS latch with the input pair form
-# the core column on the axis, and the trim cells and their resets stand in columns on
-# either side of it. The trim controls and the local ns copy fill the two lower rows.
+# after the first mirrored. The trim halves and the NMOS latch form one column on the
+# axis, and the PMOS latch and the input pair another straight above it, so each output
+# is a vertical Metal3 drop per column joined by a short channel stub. Devices on x, ns
+# and the release sit in the columns next to the axis. A row of kind "mim" lies over
+# the row below its channel.
 ROWS = [
-    ("pmos", [["xtrim.xevb_p", "xtrim.xevb_load"], ["xtrim.xevd_p", "xtrim.xevd_load_p", "xtrim.xns_p"]]
-     + [[select(group, "p"), f"xtrim.xoff{group}"] for group in ["3p", "2p", "1p", "0p", "hp"]]
-     + [["xtrim.xinv0_p", "xtrim.xinv1_p"], ["xcalp", "xtrim.xinvh_p"], ["xtrim.xinv2_p", "xtrim.xinv3_p"]]
-     + [[select(group, "p"), f"xtrim.xoff{group}"] for group in ["hn", "0n", "1n", "2n", "3n"]],
-     8, "top"),
-    ("nmos", [["xmuxv"], ["xmuxt"], ["xtrim.xevb_n", "xtrim.xevd_n"], ["xtrim.xevd_load_n", "xtrim.xns_n"],
-              [select("3p", "n")], [select("2p", "n")], [select("1p", "n"), select("0p", "n"), select("hp", "n")],
-              ["xtrim.xinv0_n", "xtrim.xinv1_n"], ["xcaln", "xtrim.xinvh_n"], ["xtrim.xinv2_n", "xtrim.xinv3_n"],
-              [select("hn", "n"), select("0n", "n"), select("1n", "n")], [select("2n", "n")], [select("3n", "n")],
-              ["xmuxr"]], 8, "bottom"),
-    ("nmos", [["xcb"], ["xs1"], ["xz1"], ["xevbn", "xevdn"], ["xd1", "xd2"], ["xtrim.xazb_n"]]
-     + CELLS_LEFT + [["latch_low", "latch_high"]] + CELLS_RIGHT
-     + [["xnsn", "xreln"], ["xz2"], ["xs2"]], 10, "top"),
-    ("pmos", [["xmt"], ["xevbp", "xevdp"], ["xe"], ["xh1", "xh2"], ["xtrim.xazb_p"]]
-     + RESETS_LEFT + [["pmos_latch_left", "pair_low", "pair_high", "pmos_latch_right"]] + RESETS_RIGHT
-     + [["xqs"], ["xrelp", "xnsp"]], 9, "bottom"),
+    ("pmos", [["xtrim.xi0p"], ["xtrim.xi1p"], ["xtrim.xicp"], ["xcalp"],
+              ["xtrim.xi2p"], ["xtrim.xi3p"]], 3, "top"),
+    ("nmos", [["xmuxv"], ["xmuxt"], ["xtrim.xi0n"], ["xtrim.xi1n"], ["xtrim.xicn"], ["xcaln"],
+              ["xtrim.xi2n"], ["xtrim.xi3n"], ["xmuxr"]], 5, "bottom"),
+    ("nmos", [["xcb"], ["xs1"], ["xz1"], ["xevbn", "xevdn"], ["xd1", "xd2"],
+              ["trim_outn_left", "trim_outp_left", "trim_outp_right", "trim_outn_right",
+               "latch_low", "latch_high"], ["xnsn", "xreln"], ["xz2"], ["xs2"]], 5, "top"),
+    ("pmos", [["xmt"], ["xevbp", "xevdp"], ["xe"], ["xh1", "xh2"],
+              ["pmos_latch_left", "pair_low", "pair_high", "pmos_latch_right"],
+              ["xqs"], ["xrelp", "xnsp"]], 4, "bottom"),
 ]

@@ -310,9 +310,8 @@ class Layout:
             self.row_box[row] = (y, y + height)
             y += height
 
-            # Give a tall row a second tap rail along its top, to keep every N+ within LU.b
-            # and every P+ in the NWell within LU.a
-            if kind != "mim" and height > TALL_ROW:
+            # Give a tall NMOS row a second ptap rail along its top to keep every N+ within LU.b
+            if kind == "nmos" and height > TALL_ROW:
                 self.top_rail_y[row] = y + 0.6
                 y += 1.2
         self.block_height = y
@@ -358,9 +357,6 @@ class Layout:
             d.box(M1, x0 + 0.02, y - 0.2, x1 - 0.02, y + 0.2)
             if kind == "nmos":
                 d.box(PSD, x0 - 0.03, y - 0.33, x1 + 0.03, y + 0.33)
-            elif row in self.top_rail_y and y == self.top_rail_y[row]:
-                base, _ = self.row_box[row]
-                d.box(NWELL, x0 - 0.4, base - 0.1, x1 + 0.4, y + 0.7)
             else:
                 _, top = self.row_box[row]
                 d.box(NWELL, x0 - 0.4, y - 0.7, x1 + 0.4, top + 0.1)
@@ -465,17 +461,11 @@ class Layout:
         self.spine_y = {}
 
         # Check that nets sharing a track stay apart
-        shared = {}
-        for (channel, net), index in self.track_index.items():
-            if (channel, net) in self.extent:
-                shared.setdefault((channel, index), []).append(net)
-        for (channel, _), nets in shared.items():
-            for position, net in enumerate(nets):
-                low, high = self.extent[(channel, net)]
-                for other in nets[position + 1:]:
-                    other_low, other_high = self.extent[(channel, other)]
-                    if low - 1.1 < other_high and other_low - 1.1 < high:
-                        sys.exit(f"{net} and {other} overlap on their shared track")
+        for (channel, net), other in self.shares.items():
+            low, high = self.extent[(channel, net)]
+            other_low, other_high = self.extent[(channel, other)]
+            if low - 1.1 < other_high and other_low - 1.1 < high:
+                sys.exit(f"{net} and {other} overlap on their shared track")
 
         for (channel, net), (low, high) in self.extent.items():
             if net in spine_x:
@@ -555,7 +545,7 @@ def route(layout):
 
     # Input switches, the two sides on one track with empty tracks around it
     net("pd", 2, ["xd1", "xd2"])
-    net("az", 2, ["xz1", "xz2", "xtrim.xazb_n"])
+    net("az", 2, ["xz1", "xz2"])
     net("trk", 2, ["xs1", "xs2"])
     space(2)
     net("vsel", 2, ["xmuxv", "xmuxt", "xs1"])
@@ -568,6 +558,19 @@ def route(layout):
     net("tap", 2, ["xmuxt", "xmuxr"])
     net("vdda", 1, ["xmuxr"])
 
+    # Trim bits, inverters to capacitors
+    trim_p = ["trim_outp_left", "trim_outp_right"]
+    trim_n = ["trim_outn_right", "trim_outn_left"]
+    for bit in range(4):
+        inverter = [f"xtrim.xi{bit}p", f"xtrim.xi{bit}n"]
+        net(f"trim{bit}", 1, inverter)
+        net(f"trim_b{bit}", 1, inverter)
+        net(f"trim{bit}", 2, [f"xtrim.xi{bit}n"] + trim_p)
+        net(f"trim_b{bit}", 2, [f"xtrim.xi{bit}n"] + trim_n)
+    net("trim_calb", 1, ["xtrim.xicp", "xtrim.xicn"])
+    net("trim_calb", 2, ["xtrim.xicn", "trim_outp_left"])
+    net("half", 1, ["xtrim.xicp", "xtrim.xicn"])
+    net("half", 2, ["xtrim.xicn", "trim_outn_right"])
     net("cal", 1, ["xcalp", "xcaln", "xmuxt"])
 
     # Latches, pair and trim, all in the channel over the latch row. The gates share one
@@ -579,8 +582,6 @@ def route(layout):
     net("g1", 3, ["xs1", "xz1"] + pair, at={"pair_low": -1.5})
     net("g2", 3, ["xs2", "xz2"] + pair, at={"pair_low": 1.5}, share="g1")
     space(3)
-    trim_n = [cell for column in devices.CELLS_N for cell in column]
-    trim_p = [cell for column in devices.CELLS_P for cell in column]
     net("outn", 3, latch + pmos_latch + pair + trim_n, at={"latch_low": -1.0, "pair_low": -0.5})
     space(3)
     net("outp", 3, latch + pmos_latch + pair + trim_p, at={"latch_low": 1.0, "pair_low": 0.5})
@@ -601,51 +602,11 @@ def route(layout):
     net("evb", 3, ["xevbn", "xevdn", "xevbp", "xevdp", "xe"])
     net("evd", 3, ["xevdn", "xnsn", "xevdp", "xnsp", "xrelp", "xreln"])
 
-    # Trim copy of the evaluate chain
-    net("ev", 2, ["xevbn", "xtrim.xevb_n"])
-    net("ev", 1, ["xtrim.xevb_n", "xtrim.xevb_p"])
-    net("trim_evb", 1, ["xtrim.xevb_n", "xtrim.xevd_n", "xtrim.xevb_p", "xtrim.xevb_load", "xtrim.xevd_p"])
-    net("trim_evd", 1, ["xtrim.xevd_n", "xtrim.xevd_load_n", "xtrim.xns_n",
-                        "xtrim.xevd_p", "xtrim.xevd_load_p", "xtrim.xns_p"])
-    groups = list(devices.TRIM_GROUPS)
-    net("ns_copy", 1, ["xtrim.xns_n", "xtrim.xns_p"]
-        + [f"xtrim.xsel{group}_{kind}" for group in groups for kind in "np"])
-
-    # Trim controls and their complements
-    users = {}
-    for name, _, _, _, _, drain, gate, source in devices.DEVICES:
-        if name.startswith(("xtrim.xsel", "xtrim.xoff")):
-            users.setdefault(gate, []).append(name)
-    for bit in ["0", "1", "2", "3", "h"]:
-        control = "half" if bit == "h" else f"trim{bit}"
-        inverter = [f"xtrim.xinv{bit}_p", f"xtrim.xinv{bit}_n"]
-        net(control, 1, inverter + users[control])
-        net(control + "_b", 1, inverter + users[control + "_b"])
-
-    # Step nodes, from the select switches down to the cells
-    for group in groups:
-        switches = [f"xtrim.xsel{group}_n", f"xtrim.xsel{group}_p", f"xtrim.xoff{group}"]
-        net(f"step_{group}", 1, switches)
-        net(f"step_{group}", 2, [f"xtrim.xsel{group}_n"] + devices.TRIM_GROUPS[group])
-
-    # Coupling node reset. The k-th middle node of every column shares one track.
-    net("az", 3, ["xtrim.xazb_n", "xtrim.xazb_p"])
-    resets = [devices.reset_of(cell) for column in devices.CELLS_LEFT + devices.CELLS_RIGHT for cell in column]
-    net("az_b", 3, ["xtrim.xazb_n", "xtrim.xazb_p"] + resets)
-    first = {}
-    for column in devices.CELLS_LEFT + devices.CELLS_RIGHT:
-        for index, cell in enumerate(column):
-            middle = "middle_" + cell.split("xcell")[1]
-            net(middle, 3, [cell, devices.reset_of(cell)], share=first.get(index))
-            first.setdefault(index, middle)
-
     # Supplies
-    rail(["xtrim.xevb_p", "xtrim.xevb_load", "xtrim.xevd_p", "xtrim.xevd_load_p", "xtrim.xns_p", "xcalp"]
-         + [f"xtrim.xinv{bit}_p" for bit in "0123h"] + [f"xtrim.xoff{group}" for group in groups])
-    rail(["xtrim.xevb_n", "xtrim.xevd_n", "xtrim.xevd_load_n", "xtrim.xns_n", "xcaln"]
-         + [f"xtrim.xinv{bit}_n" for bit in "0123h"])
-    rail(["xz1", "xz2", "xd1", "xd2", "xnsn", "xevbn", "xevdn", "xreln", "xcb", "xtrim.xazb_n"])
-    rail(["xevbp", "xevdp", "xnsp", "xh1", "xh2", "xmt", "xrelp", "xtrim.xazb_p"] + resets)
+    rail(["xtrim.xi0p", "xtrim.xi1p", "xtrim.xi2p", "xtrim.xi3p", "xtrim.xicp", "xcalp"])
+    rail(["xtrim.xi0n", "xtrim.xi1n", "xtrim.xi2n", "xtrim.xi3n", "xtrim.xicn", "xcaln"])
+    rail(["xz1", "xz2", "xd1", "xd2", "xnsn", "xevbn", "xevdn", "xreln", "xcb"])
+    rail(["xevbp", "xevdp", "xnsp", "xh1", "xh2", "xmt", "xrelp"])
     spine("vss", "left")
     spine("vdda", "right")
 

@@ -67,6 +67,6 @@ xmq2 outp outn xq vdda sg13_lv_pmos w=1u l=0.3u
 xqs xq rel_b x vdda sg13_lv_pmos w=2u l=0.13u          ; release switch, open through sensing
 
 * trim
-xtrim vdda vss outp outn half trim0 trim1 trim2 trim3 ev az gumtik_trim
+xtrim vdda vss outp outn half trim0 trim1 trim2 trim3 gumtik_trim
 
 .ends gumtik_cmp
