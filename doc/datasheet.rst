@@ -173,41 +173,47 @@ computed yet.
 Results
 -------
 
+Converter figures come from one whole ``signoff run signoff/gumtik.toml`` on the working
+tree of commit 19f025c (schematic). Layout figures come from ``signoff run
+signoff/gumtik_cmp.toml`` on the same tree (extracted layout).
+
 .. list-table::
    :header-rows: 1
 
    * - Row (limit)
      - Figure
      - Source
-   * - Ramp codes and monotonicity, tt (16 codes, 0 reversals)
-     - 16 codes, 0 reversals
-     - schematic, ramp bench at tt
-   * - Same at every corner
-     - fast_hot 16 and 0; slow_cold 15 and 1 (not met)
+   * - Ramp codes and monotonicity, every corner (16 codes, 0 reversals)
+     - 16 codes, 0 reversals at tt, slow_cold and fast_hot
      - schematic, ramp bench
    * - Power at tt, 100 MS/s, ladder excluded (1.2 mW)
-     - 0.66 mW
-     - schematic, ramp bench at tt
-   * - Offset sigma before trim (4 mV)
-     - tt 2.94 and 2.59 mV, fast_hot 4.24 and 2.52 mV at 0.12 and 0.40 V, 30 samples
-       (not met); at slow_cold the bisection ends near zero without a decision
+     - 1.10 mW
+     - schematic, ramp bench
+   * - Offset sigma before trim, 30 samples (4 mV)
+     - 2.32 to 3.15 mV over tt, slow_cold and fast_hot at 0.12 and 0.40 V
      - schematic, offset bench
    * - Decision time at slow_cold, 3 mV (2.0 ns)
-     - 3.53 ns at 0.12 V, no decision at 0.40 V (not met)
-     - schematic, decision bench
+     - 1.81 and 1.94 ns at 0.12 and 0.40 V on the schematic; 2.67 ns at 0.12 V and no
+       decision at 0.40 V on the extracted layout (not met)
+     - schematic and extracted layout, decision bench
    * - Residual offset after calibration (3 mV)
-     - up to 10.7 mV at fast_hot, 0.12 V, 8 samples (not met), because the trim gives
-       no usable step
+     - -5.55 to +5.18 mV, and no threshold within 6 mV in 7 of 48 runs (not met)
      - schematic, calibrate bench
-
-.. image:: transfer_tt.png
+   * - Comparator layout
+     - 0 DRC errors, LVS match, 5705 um2
+     - extracted layout
 
 Known limitations
 -----------------
 
-- The trim array does not yet give the step it must. Codes 0 to 15 move the threshold by
-  less than 1 mV at tt, and the sign changes with corner, so calibration cannot remove the
-  offset. See the design notes.
-- The decision time misses its 2.0 ns limit at tt and slow_cold.
-- In the converter the thresholds sit 5 to 16 mV above their taps at tt, while a single
-  comparator on the offset bench shows about 1 mV. The cause is not found yet.
+- The trim array in this release is the first cut. Codes 0 to 15 move the threshold by
+  less than 1 mV a code, with a sign that changes with corner and tap, so calibration
+  cannot remove the offset. A coupling-cell trim met the step rule at eight of nine
+  corner and tap points on the schematic but made the converter too large to simulate in
+  CI. See the design notes.
+- The drawn comparator misses its decision time at slow_cold, because of about 21 fF of
+  wiring on each output.
+- In the converter the thresholds sit about 6 mV below their taps at tt, because the
+  fifteen input devices kick vin through its source impedance while each tap has its own
+  decoupling. Calibration cannot see this term.
+- At slow_cold the code is valid about 4.2 ns after the clock edge, not 4 ns.

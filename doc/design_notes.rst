@@ -519,3 +519,15 @@ The first whole CI run (``bash .ci/run`` on a clean clone of commit 825f5ad, 8 c
 signoff's default parallelism) took 2727 s, about 45 minutes. The offset bench (180 runs
 of about 50 s) and the calibrate bench (48 runs of about 2 minutes) take most of it; the
 slow_cold ramp (about 25 minutes) runs alongside them.
+
+The whole ``signoff run signoff/gumtik.toml`` on the working tree of commit 19f025c took
+2373 s (40 minutes, 242 CPU-minutes) on 8 cores that two other simulation jobs shared for
+part of the run. Its five longest runs were the three ramps (the slow_cold ramp about
+36 minutes of wall time, tt and fast_hot each under 25) and calibrate runs of 3 to 4
+minutes each (48 of them), with offset samples of 25 to 90 s. This misses the 30-minute aim.
+The one offset sample went from 48 s to about 25 s of CPU with one cycle a bisection step,
+but the calibrate bench (d_cosim with Icarus) still costs about 3.7 CPU-minutes a run.
+``bash .ci/run`` was not run whole on a clean clone in this round. Its other steps (package
+install with an empty HOME, the pytest cases, ``make layout`` and ``make layout-check``)
+were run on a clean clone, and ``signoff run signoff/gumtik_cmp.toml`` ended SIGNOFF OPEN
+in 109 s.

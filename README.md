@@ -17,20 +17,20 @@ Gumtik is a 4-bit, 100 MS/s self-calibrating flash quantizer, delivered as hard 
 
 ## Results
 
-Unless marked otherwise, each figure comes from one whole `signoff run signoff/gumtik.toml` on the working tree of the commit that adds this table, on 8 cores (the converter rows) or `signoff run signoff/gumtik_cmp.toml` (the drawn comparator). Converter figures come from the schematic: the comparator is drawn, but its extracted netlist misses the decision time, so it is not yet the comparator that the converter simulates. Mismatch figures use 30 fixed-seed samples (offset) or 8 (calibrate) at taps 0.12 and 0.40 V.
+Unless marked otherwise, each figure comes from one whole `signoff run signoff/gumtik.toml` on the working tree of commit 19f025c, before its half-step guard in the trim bench (40 minutes on 8 cores shared with other runs) (the converter rows) or `signoff run signoff/gumtik_cmp.toml` (the drawn comparator). Converter figures come from the schematic: the comparator is drawn, but its extracted netlist misses the decision time, so it is not yet the comparator that the converter simulates. Mismatch figures use 30 fixed-seed samples (offset) or 8 (calibrate) at taps 0.12 and 0.40 V.
 
 | row (limit) | figure | source | status |
 |---|---|---|---|
 | ramp codes and monotonicity, tt (16 codes, 0 reversals) | 16, 0 | schematic, ramp bench | met |
-| ramp codes and monotonicity, every corner | RAMP_CORNERS | schematic, ramp bench | RAMP_STATUS |
-| power at tt, ladder excluded (1.2 mW) | 1.10 mW | schematic, ramp bench | met |
-| offset sigma before trim (4 mV) | OFFSET_FIGS | schematic, offset bench | met on the schematic; not extracted |
-| decision time, slow_cold, 3 mV (2.0 ns) | DECISION_FIGS on the schematic; extracted 2.67 ns at 0.12 V, no decision at 0.40 V | schematic, decision bench; extracted layout, `signoff/gumtik_cmp.toml` | missed on the extracted layout, pending |
-| residual offset after calibration (+-3 mV) | RESIDUAL_FIGS | schematic, calibrate bench | missed, pending |
-| trim steps, every corner and tap (1.3 to 2.6 mV, half step 0.3 to 0.7, own rows) | TRIM_FIGS | schematic, trim bench | missed, pending |
-| phase gap, every corner (100 ps, own row) | PHASE_GAP | schematic, phase bench | met |
+| ramp codes and monotonicity, every corner | 16 codes and 0 reversals at tt, slow_cold and fast_hot | schematic, ramp bench | met |
+| power at tt, ladder excluded (1.2 mW) | 1.10 mW (1.71 mW at fast_hot, not held) | schematic, ramp bench | met |
+| offset sigma before trim (4 mV) | tt 2.44 / 2.32 mV, slow_cold 2.49 / 2.79 mV, fast_hot 3.15 / 2.71 mV (0.12 / 0.40 V); the 2.5 mV stretch is missed at three of six points | schematic, offset bench | met on the schematic; not extracted |
+| decision time, slow_cold, 3 mV (2.0 ns) | 1.81 / 1.94 ns (0.12 / 0.40 V) on the schematic; extracted 2.67 ns at 0.12 V, no decision at 0.40 V | schematic, decision bench; extracted layout, `signoff/gumtik_cmp.toml` | missed on the extracted layout, pending |
+| residual offset after calibration (+-3 mV) | -5.55 to +5.18 mV over 41 of 48 runs, no threshold within 6 mV in 7 | schematic, calibrate bench | missed, pending |
+| trim steps, every corner and tap (1.3 to 2.6 mV, half step 0.3 to 0.7, own rows) | mean steps of -0.56 to +0.39 mV a code with the first-cut array | schematic, trim bench | missed, pending |
+| phase gap, every corner (100 ps, own row) | 103.9 ps at fast_hot, up to 309 ps | schematic, phase bench | met |
 | phase line swing, every corner (95% of the supply, own row) | 100% at every corner | schematic, phase bench | met |
-| phase generator power, tt (580 uW, own row) | PHASE_POWER | schematic, phase bench | met |
+| phase generator power, tt (580 uW, own row) | 219 uW | schematic, phase bench | met |
 | comparator layout: DRC, LVS, extraction, LU.b and wide-metal spacing | 0 errors, match, passes, no violation | extracted layout, `signoff/gumtik_cmp.toml` and `make layout-check` | met |
 | linearity, SNDR, model agreement | not built yet | model | pending |
 | calibration time, logic checks, reset, slack, routing | not built yet | logic | pending |
