@@ -27,7 +27,7 @@ Unless marked otherwise, each figure comes from one whole `signoff run signoff/g
 | offset sigma before trim (4 mV) | tt 2.44 / 2.32 mV, slow_cold 2.49 / 2.79 mV, fast_hot 3.15 / 2.71 mV (0.12 / 0.40 V); the 2.5 mV stretch is missed at three of six points | schematic, offset bench | met on the schematic; not extracted |
 | decision time, slow_cold, 3 mV (2.0 ns) | 1.81 / 1.94 ns (0.12 / 0.40 V) on the schematic; extracted 2.67 ns at 0.12 V, no decision at 0.40 V | schematic, decision bench; extracted layout, `signoff/gumtik_cmp.toml` | missed on the extracted layout, pending |
 | residual offset after calibration (+-3 mV) | -5.55 to +5.18 mV over 41 of 48 runs, no threshold within 6 mV in 7 | schematic, calibrate bench | missed, pending |
-| trim steps, every corner and tap (1.3 to 2.6 mV, half step 0.3 to 0.7, own rows) | mean steps of -0.56 to +0.39 mV a code with the first-cut array | schematic, trim bench | missed, pending |
+| trim steps, every corner and tap (1.3 to 2.6 mV, half step 0.3 to 0.7, own rows) | mean steps of -0.56 to +0.39 mV a code with the first-cut array | schematic, trim bench | step minimum and half step missed, pending; the step maximum is met only because the steps are small |
 | phase gap, every corner (100 ps, own row) | 103.9 ps at fast_hot, up to 309 ps | schematic, phase bench | met |
 | phase line swing, every corner (95% of the supply, own row) | 100% at every corner | schematic, phase bench | met |
 | phase generator power, tt (580 uW, own row) | 219 uW | schematic, phase bench | met |
