@@ -80,7 +80,8 @@ Timing
 
 The phase generator derives six lines from the clock. Edges are given in ns after the
 rising clock edge, at the farthest comparator's pin with the 15 comparators' and SR
-latches' pins on each line (phase bench, schematic, ``signoff sim`` during design).
+latches' pins on each line (phase bench, schematic, from the whole ``bash .ci/run`` on a
+clean clone of commit e1fe47d).
 
 .. list-table::
    :header-rows: 1
@@ -96,27 +97,27 @@ latches' pins on each line (phase bench, schematic, ``signoff sim`` during desig
    * - trk rises (gates track vin and tap)
      - 0.45
      - 0.68
-     - 0.36
+     - 0.35
    * - ev rises
-     - 0.99
-     - 1.49
-     - 0.77
+     - 0.97
+     - 1.46
+     - 0.75
    * - srl falls (SR latches close)
      - 5.26
      - 5.39
      - 5.20
    * - ev falls, trk falls
-     - 5.58, 5.64
-     - 5.89, 5.94
-     - 5.44, 5.50
+     - 5.57, 5.64
+     - 5.87, 5.94
+     - 5.43, 5.50
    * - az rises, headers on
-     - 5.83, 5.95
-     - 6.28, 6.46
-     - 5.63, 5.71
+     - 5.81, 5.93
+     - 6.25, 6.44
+     - 5.61, 5.69
    * - headers off, pd rises
-     - 7.42, 7.68
-     - 8.18, 8.60
-     - 7.20, 7.39
+     - 7.40, 7.66
+     - 8.15, 8.56
+     - 7.19, 7.37
 
 Ports of gumtik_cal
 -------------------

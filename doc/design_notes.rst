@@ -344,6 +344,16 @@ Converter thresholds below their taps
    moved the threshold by only 1 mV. The calibration cannot see this term, because cal puts
    the tap on both gates. The fix is open.
 
+Waveforms at slow_cold
+   The decision bench at slow_cold, 0.40 V, was rerun with the gates, x, ns, the outputs,
+   the SR latch and every phase line saved (scratch copy of the bench, schematic). Every
+   phase line swings from -0.03 V to at least 1.10 V of 1.08 V. The outputs store about
+   0.5 V in pre-discharge and split fully, and the winner rises to x near 1.0 V. As x rises
+   at ev, both gates are kicked about 40 mV above their sources for about 0.3 ns. The kick
+   is common to the two gates, the printed gate error (0.3 mV) is taken at ev's crossing
+   of vdda/2 just before it, and the gates are back within a few mV by the decision. The
+   same kick appears, smaller, at trk's rise.
+
 Comparator layout
 -----------------
 
@@ -458,9 +468,11 @@ Phase bench loads
    own phase-pin devices and the 15 SR latches' srl devices.
 
 Code valid at 4 ns, open
-   At slow_cold ev rises at 1.52 ns and the encoder takes up to 0.75 ns, so d is valid
-   by 4 ns only if the comparator decides within about 1.73 ns, tighter than its 2.0 ns
-   limit.
+   With the tracked-gate comparator, ev rises 1.46 ns after the clock edge at slow_cold
+   (phase bench), the comparator decides in up to 1.94 ns on the schematic (decision bench)
+   and the encoder takes up to 0.75 ns, so d is valid about 4.15 ns after the edge. The
+   first cut gave 1.52 ns for ev. The attempts at a faster decision are those listed under
+   decision time on the extracted comparator; none reached the 1.6 ns that 4 ns needs.
 
 Calibration logic and bench
 ---------------------------
@@ -500,9 +512,10 @@ Ramp run time
 Thresholds above their taps
    In the first tt ramp the thresholds sat 5.5 to 15.8 mV above their taps (5 mV ramp
    steps), while one comparator on the offset bench shows a mean of about 1 mV at tt. The
-   cause is not found yet. Candidates are the load of 15 comparators on smp (35 fF each,
+   candidates then were the load of 15 comparators on smp (35 fF each,
    against the 5 fF the phase generator was first sized for) and the tap kick of 15 gates
-   of about 40 fF.
+   of about 40 fF. The cause, found on the tracked-gate comparator, is given under
+   Converter thresholds below their taps.
 
 Offsets at slow_cold that are not thresholds
    In the CI run, most offset and calibrate samples at slow_cold ended their bisection at
