@@ -42,7 +42,7 @@ save v(xsr.set_b) v(xsr.reset_b) v(cal) v(done) v(trim0) v(trim1) v(trim2) v(tri
 
 * run until done rises
 stop when v(done) gt 0.5
-tran 20p 1u
+tran 100p 1u
 delete all
 let supply = v(vddd)[length(v(vddd)) - 1]
 let half = supply / 2
@@ -81,7 +81,7 @@ if finished
   let t_edge = 2n + 10n * floor((t_done - 2n) / 10n) + 10n
   let t_read = t_edge + 7n
   let step = 0
-  while step lt 9
+  while step lt 7
     if step gt 0
       let window = (time gt t_edge - 10n) * (time lt t_edge - 4n)
       let set_low = vecmin(v(xsr.set_b) + 10 * (1 - window))
@@ -103,7 +103,7 @@ if finished
         let low = middle
       end
     end
-    if step lt 8
+    if step lt 6
       let middle = (low + high) / 2
       let level = common + middle
       alter vinput dc = $&level

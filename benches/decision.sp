@@ -10,8 +10,8 @@ set num_threads=1
 
 * Find the threshold as the offset bench does, one cycle a step, then step the input
 * 3 mV above and below it in turn, one cycle each, so that q toggles every cycle.
-let low = -32m
-let high = 32m
+let low = -16m
+let high = 16m
 let middle = 0
 let step = 0
 let unwritten = 0
@@ -21,8 +21,10 @@ let sign = 1
 save v(xsr.set_b) v(xsr.reset_b) v(q) v(ev) v(srl) v(vdda) v(vddd) v(vin) v(tap)
 + v(tap_source) v(xcmp.g1) v(xcmp.g2) i(vvdda_dut)
 stop when time > $&t_read
-tran 20p 175n
-while const.step < 15
+* The print step also caps ngspice's time step. 100 ps gave the thresholds of 20 ps
+* within 0.1 mV at about 60% of the time.
+tran 100p 155n
+while const.step < 13
 
   * find which sense node of the SR latch fell in this cycle
   let half = v(vddd)[length(v(vddd)) - 1] / 2
@@ -42,7 +44,7 @@ while const.step < 15
   end
 
   * narrow the threshold, or step around it
-  if const.step lt 10
+  if const.step lt 8
     if above
       let const.high = const.middle
     else
@@ -50,18 +52,18 @@ while const.step < 15
     end
     let const.middle = (const.low + const.high) / 2
   end
-  if const.step gt 9
+  if const.step gt 7
     if above ne (const.sign gt 0)
       let const.unwritten = const.step + 1
       break
     end
   end
   let const.step = const.step + 1
-  if const.step lt 15
-    if const.step gt 9
+  if const.step lt 13
+    if const.step gt 7
       let const.sign = -const.sign
     end
-    let overdrive = 3m * (const.step gt 9) * const.sign
+    let overdrive = 3m * (const.step gt 7) * const.sign
     let level = v(tap_source)[length(v(tap_source)) - 1] + const.middle + overdrive
     alter vinput dc = $&level
     let const.t_edge = const.t_edge + 10n

@@ -10,8 +10,8 @@ set num_threads=1
 
 * Bisect in one transient, one clock cycle a step. Each step is read 7 ns after its
 * rising edge, once srl has fallen, and the input source is moved before the next edge.
-let low = -32m
-let high = 32m
+let low = -16m
+let high = 16m
 let middle = 0
 let step = 0
 let unwritten = 0
@@ -20,8 +20,10 @@ let t_read = 19n
 save v(xsr.set_b) v(xsr.reset_b) v(vddd) v(vin) v(tap) v(tap_source) v(ev) v(pd)
 + v(outp) v(outn) v(xcmp.g1) v(xcmp.g2) i(vvdda_dut)
 stop when time > $&t_read
-tran 20p 125n
-while const.step < 10
+* The print step also caps ngspice's time step. 100 ps gave the thresholds of 20 ps
+* within 0.1 mV at about 60% of the time.
+tran 100p 95n
+while const.step < 7
 
   * find which sense node of the SR latch fell in this cycle
   let half = v(vddd)[length(v(vddd)) - 1] / 2
@@ -50,7 +52,7 @@ while const.step < 10
   * move the input for the next step
   let const.middle = (const.low + const.high) / 2
   let const.step = const.step + 1
-  if const.step < 10
+  if const.step < 7
     let level = v(tap_source)[length(v(tap_source)) - 1] + const.middle
     alter vinput dc = $&level
     let const.t_edge = const.t_edge + 10n
@@ -66,10 +68,10 @@ let offset_mv = 1000 * const.middle
 if const.unwritten gt 0
   echo "offset: bisection step $&const.unwritten left the SR latch unwritten or wrote both sides, no threshold"
 else
-  if abs(offset_mv) lt 31.8
+  if abs(offset_mv) lt 15.8
     echo "offset_mv = $&offset_mv"
   else
-    echo "offset: no threshold within 32 mV of vcm"
+    echo "offset: no threshold within 16 mV of vcm"
   end
 end
 

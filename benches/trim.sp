@@ -24,7 +24,7 @@ let t_edge = 2n
 let t_read = 9n
 save v(xsr.set_b) v(xsr.reset_b) v(vddd) v(tap_source)
 stop when time > $&t_read
-tran 20p 575n
+tran 100p 575n
 while const.setting lt 5
 
   * read this cycle's decision, after the settling cycle

@@ -546,3 +546,15 @@ pending row for trim_step_max, because that row passes with the first-cut steps,
 below its maximum. The row was removed, and ``signoff run signoff/gumtik_cmp.toml`` in the
 same clone then ended SIGNOFF OPEN. The converter configuration was not run again after
 that change.
+
+The offset, decision, trim and calibrate benches now print at 100 ps instead of 20 ps.
+In ngspice the print step also caps the time step, so the quiet parts of each cycle were
+solved at 20 ps. On the schematic at tt, 0.12 V, two offset samples gave the same
+thresholds (1.03 and 3.53 mV) in 49 s instead of 72 s, and the decision bench at
+slow_cold, 0.40 V, gave 1.929 ns against 1.944 ns in 43 s instead of 59 s. The offset
+bench also searches 7 steps over +-16 mV (0.25 mV resolution, four times the offset limit)
+instead of 10 steps over +-32 mV, which brought one sample to about 18 s of CPU at tt. The
+decision bench finds its threshold in 8 steps over +-16 mV and the calibrate bench in 6
+steps over +-6 mV. A calibrate run at tt still takes about 90 s, most of it the 26 cycles
+of the calibration itself. These figures come from ``signoff sim`` runs on a machine shared
+with other simulations, so they carry some spread.
