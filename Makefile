@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RAMP_RUN := build/signoff/gumtik.sim.ramp/spec/ramp/tt
 
-.PHONY: all ramp tables rtl test pytest signoff trim-sweep crossings clean layout layout-check layout-png
+.PHONY: all ramp tables rtl test pytest signoff trim-sweep crossings clean layout layout-check layout-png extracted
 
 all: doc/transfer_tt.png
 
@@ -37,7 +37,7 @@ test: pytest layout-check signoff
 pytest:
 	$(PYTHON) -m pytest -v tests
 
-signoff: rtl layout
+signoff: rtl layout extracted
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
@@ -81,3 +81,13 @@ layout-check: build/gds/gumtik_cmp.gds
 
 layout-png: build/gds/gumtik_cmp.gds
 	LAYOUT_GDS=$< LAYOUT_PNG=doc/gumtik_cmp_layout.png $(KLAYOUT) -zz -r layout/render.py
+
+# Magic's extraction of the comparator with its parallel fingers merged, which the
+# converter's benches simulate at a third of the devices
+EXTRACTED := build/extracted/gumtik_cmp.merged.spice
+
+extracted: $(EXTRACTED)
+
+$(EXTRACTED): build/gds/gumtik_cmp.gds spice/gumtik_cmp.sp spice/gumtik_trim.sp gumtik/merge_fingers.py
+	signoff extract signoff/gumtik_cmp.toml gumtik_cmp
+	$(PYTHON) -m gumtik.merge_fingers build/extracted/gumtik_cmp.spice $@

@@ -428,6 +428,23 @@ Coupling-cell trim in the layout
    NMOS pair and the reset PMOS abutted and the middle node in Metal1 only, is the next
    step, and the trim bench must then run on the extracted netlist.
 
+Extracted fingers as separate devices
+   Magic writes every finger as its own device, so the extracted comparator with the
+   first-cut trim has 155 devices against the schematic's 53, and the typical ramp with 15
+   of them had not finished after 25 minutes (against 12 with the schematic) when it was
+   stopped. ``make extracted`` therefore merges the fingers that share every terminal, length
+   and width into one device with ng fingers, summing their junction areas and perimeters
+   as the model card would read them (a zero source area takes the card's default). The
+   card gives a multi-finger instance the outer fringe capacitance of one finger only
+   (cfrw / ng), where separate fingers each carry their own, about 0.2 fF/um for NMOS and
+   0.1 fF/um for PMOS on each side. A single-device operating point showed exactly that
+   difference, bias-independent, so the merge adds it back as fixed gate-drain and
+   gate-source capacitors. On the decision bench at slow_cold, 0.12 V, the merged netlist
+   gave 2.661 ns against 2.658 ns for Magic's own, with the same threshold (1.06 mV), in 28 s
+   instead of 52 s (extracted, first-cut trim). Without the fringe capacitors it gave
+   2.511 ns, so that term matters. The converter configuration simulates the merged
+   netlist; the comparator's own configuration simulates Magic's.
+
 Lumped junction on one device
    Magic puts the whole output node's diffusion (12.7 to 14 um2) on one device whose source
    and drain are the same net, first a trim finger and now an input pair end dummy. It
