@@ -261,9 +261,10 @@ Faster evaluate chain raised the offset
 Trim by a step at the NMOS release
 ----------------------------------
 
-This trim was built, measured on the trim bench and drawn (commits 191db6b and c4958b2),
-but the release keeps the first-cut array, because the converter's ramp does not finish in
-CI with it. The reason is the last note of this section.
+The trim steps each output at the moment ns falls, through overlap capacitance only. A
+coupling-cell array was built first (commits 191db6b and c4958b2) and was too large for the
+converter's ramp. The released trim is the compact array described under Compact coupling
+trim, with one shared coupling node a side.
 
 Scratch study with ideal phases
    Every figure in this table comes from scratch decks with ideal phase sources, on a
@@ -327,11 +328,46 @@ Coupling-cell trim too heavy for the converter
    (8 cores shared with other runs) none of the three ramps finished within the ramp
    bench's 40 minutes, against 10 minutes at tt and 23 minutes at slow_cold with the
    first-cut trim (``signoff sim``, schematic), and one offset sample at slow_cold took
-   about 90 s of CPU against 24 s. The converter therefore keeps the first-cut trim in this
-   release, and the coupling-cell array stays in the repository history (commit 191db6b)
-   with its figures above. A cell with fewer devices a unit (one device a side of each
-   bit, its coupling set by its width) is the next step, and it must be sized on the trim
-   bench and then drawn as a compact cell.
+   about 90 s of CPU against 24 s. The converter kept the first-cut trim for one release,
+   and the coupling-cell array stays in the repository history (commit 191db6b) with its
+   figures above. The compact array below replaced both.
+
+Compact coupling trim
+   Each side has one middle node (mid_p, mid_n), reset to vdda while az is high. One NMOS
+   with its gate on the output and its channel on the middle node couples it to the output,
+   and five step devices (bits 0 to 3 and the half unit) have their channels on the middle
+   node and their gates on their own step nodes. The bits select which side's step node
+   follows the local copy of ns. Each bit's share is its own overlap against the fixed total
+   capacitance of the middle node, so the charge into the output is linear in code within
+   2.5%. The array has 65 devices against about 220 for the cells. Figures below come from
+   the trim bench on the schematic, nominal devices.
+
+Finger count in the step devices
+   With the step devices written as one 0.3 um unit at ng=1, 2, 4 and 8, the trim bench at
+   tt, 0.26 V gave a mean step of 1.55 mV, but a step from code 7 to 8 of -0.125 mV and a
+   half step of -8.5 steps. In the kit's model a multi-finger instance keeps the outer
+   fringe capacitance of one finger (cfrw / ng a finger), so its overlap grows 1.66, 2.98
+   and 5.63 times one finger at ng=2, 4 and 8, and bit 3 weighed less than bits 0 to 2
+   together. The extraction gives one device a finger, each with its own fringe. The
+   netlist now keeps ng=1 at the total width, which couples within 1% of separate fingers,
+   and gives the junction areas of the drawn fingers. The step from 7 to 8 became 1.44 mV.
+
+Select gates starved by their bit inverters
+   With minimum bit inverters, the channel charge of bit 3's 2.4 um select gate pulled
+   trim3_b from 1.2 V to 0.87 V as the step fell, and step_3n fell 12 ps after bits 0 to 2
+   (scratch deck with ideal ev and clamped outputs, code 7, tt). The step from 7 to 8 was
+   then 10 to 23% below the mean step, down to 1.06 mV at slow_cold, 0.12 V. Each inverter
+   is now sized with the select gates it drives, and the bits fall within 3 ps of each other.
+
+Trim step on the faster core
+   Sized on the earlier core, the compact trim gave steps of 1.375 to 2.47 mV at all nine
+   corner and tap points. On the core with the evaluate switch cut at the split (see Tail
+   cut once the outputs split), the steps fell to 0.94 to 1.80 mV, below the 1.3 mV minimum
+   at 0.12 V at every corner, because the larger tail and faster regeneration lower ID/gm at
+   the moment of the step. The coupling device went from 2 um to 3.3 um and bit 3 from 2.4
+   to 2.42 um, 1% over eight units, because the step from 7 to 8 trailed the mean step by 8%
+   there. The spread between the smallest and largest step stayed near 1.8, against the 2.0
+   that the rule allows.
 
 Converter thresholds below their taps
    A ramp of 0.5 mV a conversion around tap 8 (scratch copy of the ramp bench, tt,
