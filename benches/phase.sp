@@ -21,9 +21,17 @@ vcomparators_input comparators_input 0 0.26
 xcomparators_trk comparators_input trk_far comparators_input vss sg13_lv_nmos w=120u l=0.5u ng=30
 xcomparators_evb_p comparators_evb ev_far vddd vddd sg13_lv_pmos w=18u l=0.13u ng=15
 xcomparators_evb_n comparators_evb ev_far vss vss sg13_lv_nmos w=9u l=0.13u ng=15
+xcomparators_tsw_p comparators_tsw ev_far vddd vddd sg13_lv_pmos w=4.5u l=0.13u ng=15
+xcomparators_tsw_n comparators_tsw ev_far vss vss sg13_lv_nmos w=18u l=0.13u ng=15
+
+* the 15 trim arrays on ev and az, their ns copy and reset inverters
+xtrims_ev_p trims_evb ev_far vddd vddd sg13_lv_pmos w=18u l=0.13u ng=15
+xtrims_ev_n trims_evb ev_far vss vss sg13_lv_nmos w=9u l=0.13u ng=15
+xtrims_az_p trims_azb az_far vddd vddd sg13_lv_pmos w=4.5u l=0.13u ng=15
+xtrims_az_n trims_azb az_far vss vss sg13_lv_nmos w=2.25u l=0.13u ng=15
 
 * the 15 SR latches on srl, footers and pre-charge devices
-xlatches_srl_n vss srl_far vss vss sg13_lv_nmos w=30u l=0.13u ng=30
+xlatches_srl_n vss srl_far vss vss sg13_lv_nmos w=60u l=0.13u ng=30
 xlatches_srl_p vddd srl_far vddd vddd sg13_lv_pmos w=9u l=0.13u ng=30
 
 * route to the comparator row, estimate

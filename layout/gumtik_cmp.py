@@ -23,6 +23,8 @@ SUPPLY = 1.0         # width of the supply spines
 MARGIN = 0.6         # space between a unit's diffusion and its column edge
 GAP = 8.0            # width of an empty column
 TALL_ROW = 16.0      # NMOS row height that takes a second tap rail
+SD_FIRST = 0.35      # first source and drain track below the diffusion
+GATE_FIRST = 0.35    # first gate track, over the gate contacts
 
 TABLE = {row[0]: row for row in devices.DEVICES}
 CAPS = {row[0]: row for row in devices.CAPACITORS}
@@ -93,16 +95,24 @@ class Unit:
                      f"the table {len(self.gate_nets)} and {len(self.strip_nets)}")
 
         # Stack source and drain tracks below the diffusion, gate tracks above
-        self.sd_tracks = list(dict.fromkeys(self.strip_nets))
-        self.gate_tracks = list(dict.fromkeys(net for index, net in enumerate(self.gate_nets)
-                                              if index not in self.tied))
+        # An array may give its own track order, with None for an empty track
+        array = devices.ARRAYS.get(name, {})
+        sd_slots = array.get("sd_order") or list(dict.fromkeys(self.strip_nets))
+        gate_slots = array.get("gate_order") or list(dict.fromkeys(
+            net for index, net in enumerate(self.gate_nets) if index not in self.tied))
+        self.sd_tracks = [net for net in sd_slots if net]
+        self.gate_tracks = [net for net in gate_slots if net]
+        if set(self.sd_tracks) != set(self.strip_nets):
+            sys.exit(f"{name}: source and drain track order {sd_slots} misses a net")
         self.track_y = {}
-        for index, net in enumerate(self.sd_tracks):
-            self.track_y[("sd", net)] = self.bottom - 0.55 - TRACK * index
-        for index, net in enumerate(self.gate_tracks):
-            self.track_y[("gate", net)] = self.top + 0.95 + TRACK * index
-        self.low = self.bottom - 0.55 - TRACK * (len(self.sd_tracks) - 1) - 0.35
-        self.high = self.top + 0.95 + TRACK * (len(self.gate_tracks) - 1) + 0.35
+        for index, net in enumerate(sd_slots):
+            if net:
+                self.track_y[("sd", net)] = self.bottom - SD_FIRST - TRACK * index
+        for index, net in enumerate(gate_slots):
+            if net:
+                self.track_y[("gate", net)] = self.top + GATE_FIRST + TRACK * index
+        self.low = self.bottom - SD_FIRST - TRACK * (len(sd_slots) - 1) - 0.35
+        self.high = self.top + max(GATE_FIRST + TRACK * (len(gate_slots) - 1) + 0.35, 0.72)
 
     def width(self):
         return self.x1 - self.x0 + 2 * MARGIN
@@ -117,15 +127,21 @@ class Unit:
         return [key for key in self.track_y if key[1] == net]
 
     def draw(self, drawing, origin_x, origin_y, mirror):
-        """Place the unit with its local y = 0 at origin_y, mirrored about it when asked."""
+        """Place the unit with its local y = 0 at origin_y, mirrored about it when asked, and
+        about its local x = 0 when it is listed in HMIRROR."""
         sign = -1 if mirror else 1
+        side = -1 if self.name in devices.HMIRROR else 1
         self.place = (origin_x, origin_y, sign)
         self.span = {}
 
         def box(layer, x0, y0, x1, y1):
-            drawing.box(layer, origin_x + x0, origin_y + sign * y0, origin_x + x1, origin_y + sign * y1)
+            drawing.box(layer, origin_x + side * x0, origin_y + sign * y0, origin_x + side * x1, origin_y + sign * y1)
 
-        drawing.cell.add(gdstk.Reference(self.pcell, (origin_x, origin_y), x_reflection=mirror))
+        if side > 0:
+            drawing.cell.add(gdstk.Reference(self.pcell, (origin_x, origin_y), x_reflection=mirror))
+        else:
+            drawing.cell.add(gdstk.Reference(self.pcell, (origin_x, origin_y), rotation=math.pi,
+                                             x_reflection=not mirror))
 
         # Run each strip down to its own track
         for (sx0, sx1), net in zip(self.strips, self.strip_nets):
@@ -133,7 +149,7 @@ class Unit:
             y = self.track_y[("sd", net)]
             box(M1, center - 0.105, y - 0.145, center + 0.105, self.bottom + 0.1)
             box(VIA1, center - 0.095, y - 0.095, center + 0.095, y + 0.095)
-            self.reach(("sd", net), origin_x + center)
+            self.reach(("sd", net), origin_x + side * center)
 
         # Contact each gate and climb to its track
         for index, ((gx0, gy0, gx1, gy1), net) in enumerate(zip(self.gates, self.gate_nets)):
@@ -152,9 +168,9 @@ class Unit:
                 box(M1, outer - 0.105, self.top - 0.1, outer + 0.105, base + 0.28)
                 continue
             y = self.track_y[("gate", net)]
-            box(M1, center - 0.105, base + 0.02, center + 0.105, y + 0.145)
+            box(M1, center - 0.105, base + 0.02, center + 0.105, max(y + 0.145, base + 0.45))
             box(VIA1, center - 0.095, y - 0.095, center + 0.095, y + 0.095)
-            self.reach(("gate", net), origin_x + center)
+            self.reach(("gate", net), origin_x + side * center)
 
     def reach(self, key, x):
         low, high = self.span.get(key, (x, x))
@@ -164,6 +180,8 @@ class Unit:
         """Draw each track from its first to its last via, once the drops are placed."""
         _, origin_y, sign = self.place
         for key, (low, high) in self.span.items():
+            if key[1] in devices.BALANCED.get(self.name, ()):
+                low, high = min(low, -high), max(high, -low)
             y = origin_y + sign * self.track_y[key]
             middle, half = (low + high) / 2, max((high - low) / 2 + 0.2, 0.4)
             drawing.box(M2, middle - half, y - WIRE / 2, middle + half, y + WIRE / 2)
@@ -210,14 +228,22 @@ class Layout:
         self.routes = []
         self.spines = []
         self.shares = {}
+        self.mirrors = {}
+        self.balanced = set()
 
     # Route statements
-    def net(self, net, channel, names, at=None, share=None):
+    def net(self, net, channel, names, at=None, share=None, mirror=None, balance=False):
         """Join the units' tracks of net in a channel. at places some units' drops by hand,
-        and share puts the net on another net's track where the two do not overlap."""
+        share puts the net on another net's track where the two do not overlap, mirror
+        places every drop opposite the drop of the named net on the twin unit, and balance
+        extends the channel track as far to one side of the axis as to the other."""
         self.routes.append((net, channel, names, at or {}))
+        if balance:
+            self.balanced.add((channel, net))
         if share:
             self.shares[(channel, net)] = share
+        if mirror:
+            self.mirrors[(channel, net)] = mirror
 
     def space(self, channel):
         """Leave one track of the channel empty."""
@@ -247,9 +273,11 @@ class Layout:
     def place(self):
         # Count the drops of each column, one per net and target
         drops = {}
-        for net, target, names, _ in self.routes:
+        for net, target, names, at in self.routes:
             for name in names:
-                drops.setdefault(self.column_of[name], set()).add((net, target))
+                spots = at.get(name)
+                for index in range(len(spots) if isinstance(spots, tuple) else 1):
+                    drops.setdefault(self.column_of[name], set()).add((net, target, index))
 
         # Order channel tracks by first use
         self.channel_tracks = {}
@@ -294,7 +322,7 @@ class Layout:
                 count = len(self.channel_tracks.get(row, []))
                 self.channel_y[row] = y + 0.5
                 y += 0.5 + TRACK * max(count - 1, 0) + 0.5
-            if kind != "mim":
+            if kind != "mim" and row not in devices.TOP_RAIL:
                 self.rail_y[row] = y + 0.4
                 y += 1.4
             x = starts[row]
@@ -303,12 +331,16 @@ class Layout:
                 width = widths[(row, index)]
                 self.column_box[(row, index)] = (x, x + width)
                 height = max(height, sum(self.units[name].height() for name in column))
-                positions = [SLOT * (2 * k + row % 2)
+                parity = 0 if set(column) & devices.ALIGNED else row % 2
+                positions = [SLOT * (2 * k + parity)
                              for k in range(math.floor(x / (2 * SLOT)) - 1, math.ceil((x + width) / (2 * SLOT)) + 1)]
                 self.slots[(row, index)] = [p for p in positions if x + 0.4 < p < x + width - 0.4]
                 x += width
             self.row_box[row] = (y, y + height)
             y += height
+            if row in devices.TOP_RAIL:
+                self.rail_y[row] = y + 1.0
+                y += 1.4
 
             # Give a tall NMOS row a second ptap rail along its top to keep every N+ within LU.b
             if kind == "nmos" and height > TALL_ROW:
@@ -332,11 +364,13 @@ class Layout:
                 for position, name in enumerate(column):
                     unit = self.units[name]
                     center = (x0 + x1) / 2 - (unit.x0 + unit.x1) / 2
+                    if name in devices.HMIRROR:
+                        center = (x0 + x1) / 2 + (unit.x0 + unit.x1) / 2
                     if isinstance(unit, Capacitor):
                         unit.origin = (snap(center), snap(self.channel_y[row] - 1.5 - unit.l))
                         d.cell.add(gdstk.Reference(unit.pcell, unit.origin))
                         continue
-                    if position == 0:
+                    if (position > 0) == (name in devices.FLIPPED):
                         origin = y - unit.low
                         unit.draw(d, snap(center), snap(origin), False)
                         y = origin + unit.high
@@ -357,6 +391,9 @@ class Layout:
             d.box(M1, x0 + 0.02, y - 0.2, x1 - 0.02, y + 0.2)
             if kind == "nmos":
                 d.box(PSD, x0 - 0.03, y - 0.33, x1 + 0.03, y + 0.33)
+            elif row in devices.TOP_RAIL:
+                base, _ = self.row_box[row]
+                d.box(NWELL, x0 - 0.4, base - 0.1, x1 + 0.4, y + 0.7)
             else:
                 _, top = self.row_box[row]
                 d.box(NWELL, x0 - 0.4, y - 0.7, x1 + 0.4, top + 0.1)
@@ -365,24 +402,38 @@ class Layout:
         d = self.drawing
         self.extent = {}
         # Reserve the drops placed by hand first. A net may use one position for two
-        # channels, since those drops overlap only each other.
+        # channels, since those drops overlap only each other, and a tuple of positions
+        # gives a unit several drops.
         chosen = {}
         owner = {}
         for net, target, names, at in self.routes:
-            for name, x in at.items():
+            for name, spots in at.items():
                 column = self.column_of[name]
+                spots = spots if isinstance(spots, tuple) else (spots,)
                 free = self.slots[column] + [p for (c, p), n in owner.items() if c == column and n == net]
-                if x not in free:
-                    sys.exit(f"{net}: {x} is no free drop position in column {column}")
-                chosen[(net, target, column)] = x
-                owner[(column, x)] = net
-                self.slots[column] = [p for p in self.slots[column] if p != x]
+                for x in spots:
+                    if x not in free:
+                        sys.exit(f"{net}: {x} is no free drop position in column {column}")
+                    owner[(column, x)] = net
+                chosen[(net, target, column)] = spots
+                self.slots[column] = [p for p in self.slots[column] if p not in spots]
 
-        for net, target, names, _ in self.routes:
+        # Place mirrored nets and their twins before the rest, so both sides find the
+        # same free positions
+        paired = set(self.mirrors) | {(channel, net) for (channel, _), net in self.mirrors.items()}
+        ordered = sorted(self.routes, key=lambda route: (route[1], route[0]) not in paired)
+        for net, target, names, _ in ordered:
             by_column = {}
             for name in names:
                 by_column.setdefault(self.column_of[name], []).append(name)
             for column, members in by_column.items():
+                if (target, net) in self.mirrors and (net, target, column) not in chosen:
+                    twin = self.column_of[devices.twin(members[0])]
+                    spots = tuple(-x for x in chosen[(self.mirrors[(target, net)], target, twin)])
+                    if set(spots) - set(self.slots[column]):
+                        sys.exit(f"{net}: mirrored drop {spots} is taken in column {column}")
+                    self.slots[column] = [p for p in self.slots[column] if p not in spots]
+                    chosen[(net, target, column)] = spots
                 if (net, target, column) not in chosen:
                     if not self.slots[column]:
                         sys.exit(f"{net}: no free slot in column {column}")
@@ -392,38 +443,43 @@ class Layout:
                     middle = sum(spots) / len(spots) if spots else self.slots[column][0]
                     best = min(self.slots[column], key=lambda x: abs(x - middle))
                     self.slots[column].remove(best)
-                    chosen[(net, target, column)] = best
-                x = chosen[(net, target, column)]
-                ys = []
-                for name in members:
-                    unit = self.units[name]
-                    if isinstance(unit, Capacitor):
-                        ys.append(self.cap_stack(unit, net, target, x))
-                        continue
-                    points = unit.track_at(net)
-                    if not points:
-                        sys.exit(f"{name} has no track for {net}")
-                    for y in points:
-                        d.via(VIA2, x, y)
-                    for key in unit.tracks_of(net):
-                        unit.reach(key, x)
-                    ys.extend(points)
-                if isinstance(target, tuple):
-                    end = self.rail_y[target[1]]
-                    d.via(VIA2, x, end)
-                    d.box(M2, x - 0.15, end - 0.25, x + 0.15, end + 0.25)
-                    d.via(VIA1, x, end)
-                else:
-                    end = self.track_y(target, net)
-                    d.via(VIA2, x, end)
-                    low, high = self.extent.get((target, net), (x, x))
-                    self.extent[(target, net)] = (min(low, x), max(high, x))
-                ys.append(end)
-                d.box(M3, x - WIRE / 2, min(ys) - 0.15, x + WIRE / 2, max(ys) + 0.15)
+                    chosen[(net, target, column)] = (best,)
+                for x in chosen[(net, target, column)]:
+                    self.drop(net, target, members, x)
 
         for unit in self.units.values():
             if isinstance(unit, Unit):
                 unit.draw_tracks(d)
+
+    def drop(self, net, target, members, x):
+        """Draw one Metal3 drop at x from the members' tracks to the channel track or rail."""
+        d = self.drawing
+        ys = []
+        for name in members:
+            unit = self.units[name]
+            if isinstance(unit, Capacitor):
+                ys.append(self.cap_stack(unit, net, target, x))
+                continue
+            points = unit.track_at(net)
+            if not points:
+                sys.exit(f"{name} has no track for {net}")
+            for y in points:
+                d.via(VIA2, x, y)
+            for key in unit.tracks_of(net):
+                unit.reach(key, x)
+            ys.extend(points)
+        if isinstance(target, tuple):
+            end = self.rail_y[target[1]]
+            d.via(VIA2, x, end)
+            d.box(M2, x - 0.15, end - 0.25, x + 0.15, end + 0.25)
+            d.via(VIA1, x, end)
+        else:
+            end = self.track_y(target, net)
+            d.via(VIA2, x, end)
+            low, high = self.extent.get((target, net), (x, x))
+            self.extent[(target, net)] = (min(low, x), max(high, x))
+        ys.append(end)
+        d.box(M3, x - WIRE / 2, min(ys) - 0.15, x + WIRE / 2, max(ys) + 0.15)
 
     def track_y(self, channel, net):
         return self.channel_y[channel] + TRACK * self.track_index[(channel, net)]
@@ -468,6 +524,8 @@ class Layout:
                 sys.exit(f"{net} and {other} overlap on their shared track")
 
         for (channel, net), (low, high) in self.extent.items():
+            if (channel, net) in self.balanced:
+                low, high = min(low, -high), max(high, -low)
             if net in spine_x:
                 low, high = min(low, spine_x[net]), max(high, spine_x[net])
             y = self.track_y(channel, net)
@@ -512,8 +570,8 @@ class Layout:
                 drawn[name] = drawn.get(name, 0) + TABLE[name][2]
         drawn.pop("dummy", None)
         for name, array in devices.ARRAYS.items():
-            for index, (owner, gate) in enumerate(array["gates"]):
-                ends = {array["strips"][index], array["strips"][index + 1]}
+            for index, ((owner, gate), (left, right)) in enumerate(zip(array["gates"], devices.finger_ends(array))):
+                ends = {array["strips"][left], array["strips"][right]}
                 if owner == "dummy":
                     if ends != {gate}:
                         sys.exit(f"{name}: dummy finger {index} is not shorted")
@@ -542,10 +600,28 @@ class Layout:
 
 def route(layout):
     net, rail, spine, space = layout.net, layout.rail, layout.spine, layout.space
+    units = layout.units
+
+    def having(name_net, rows):
+        """Units of the given rows that carry a net."""
+        return [name for name, unit in units.items()
+                if layout.row_of[name] in rows and name_net in unit.nets()]
+
+    # Middle nodes, from each output device down to its step array and on to its reset.
+    # Their tracks lie nearest the arrays, so that only the output device's drop crosses
+    # the channel, over tracks that reach both sides alike.
+    space(2)
+    net("mid_n", 2, ["xtrim.xout_n", "steps_n", "xtrim.xsteph_n", "xtrim.xstep3_n"])
+    net("mid_p", 2, ["xtrim.xout_p", "steps_p", "xtrim.xsteph_p", "xtrim.xstep3_p"], share="mid_n", mirror="mid_n")
+    space(2)
+
+    # ev to the local ns copy on the axis. Its track runs as far right as left, so that it
+    # crosses both middle node drops, and lies away from tap, which it would kick.
+    net("ev", 2, ["xevbn", "xtrim.xevb_n"], at={"xtrim.xevb_n": (-2.0, 2.0)}, balance=True)
 
     # Input switches, the two sides on one track with empty tracks around it
     net("pd", 2, ["xd1", "xd2"])
-    net("az", 2, ["xz1", "xz2"])
+    net("az", 2, ["xz1", "xz2", "xtrim.xazb_n"])
     net("trk", 2, ["xs1", "xs2"])
     space(2)
     net("vsel", 2, ["xmuxv", "xmuxt", "xs1"])
@@ -554,59 +630,89 @@ def route(layout):
 
     # Input mux
     net("calb", 1, ["xcalp", "xcaln", "xmuxv"])
+    net("cal", 1, ["xcalp", "xcaln", "xmuxt"])
     net("vin", 2, ["xmuxv"])
     net("tap", 2, ["xmuxt", "xmuxr"])
     net("vdda", 1, ["xmuxr"])
 
-    # Trim bits, inverters to capacitors
-    trim_p = ["trim_outp_left", "trim_outp_right"]
-    trim_n = ["trim_outn_right", "trim_outn_left"]
-    for bit in range(4):
-        inverter = [f"xtrim.xi{bit}p", f"xtrim.xi{bit}n"]
-        net(f"trim{bit}", 1, inverter)
-        net(f"trim_b{bit}", 1, inverter)
-        net(f"trim{bit}", 2, [f"xtrim.xi{bit}n"] + trim_p)
-        net(f"trim_b{bit}", 2, [f"xtrim.xi{bit}n"] + trim_n)
-    net("trim_calb", 1, ["xtrim.xicp", "xtrim.xicn"])
-    net("trim_calb", 2, ["xtrim.xicn", "trim_outp_left"])
-    net("half", 1, ["xtrim.xicp", "xtrim.xicn"])
-    net("half", 2, ["xtrim.xicn", "trim_outn_right"])
-    net("cal", 1, ["xcalp", "xcaln", "xmuxt"])
+    # Local ns copy on the axis. Every chain net drops on the axis or twice, mirrored, so
+    # that both middle nodes see the chain alike.
+    def both(spot, *names):
+        return {name: spot for name in names}
 
-    # Latches, pair and trim, all in the channel over the latch row. The gates share one
-    # track and each output has its own, with empty tracks between them, so that each side
-    # sees the same neighbours and outp and outn couple little.
-    latch = ["latch_low", "latch_high"]
-    pmos_latch = ["pmos_latch_left", "pmos_latch_right"]
+    net("ev", 1, having("ev", (0, 1)), at=both((-2.0, 2.0), "xtrim.xevb_n", "xtrim.xevb_p"))
+    net("trim_evb", 1, having("trim_evb", (0, 1)), at=both((-1.0, 1.0), "xtrim.xevb_n", "xtrim.xevb_p"))
+    net("trim_evd", 1, having("trim_evd", (0, 1)), at=both((-3.0, 3.0), "xtrim.xevd_n", "xtrim.xevd_p"))
+    net("ns_copy", 1, having("ns_copy", (0, 1)), at=both(0.0, "xtrim.xns_n", "xtrim.xns_p"))
+    net("az", 1, having("az", (0, 1)), share="ev")
+    space(1)
+    net("az_b", 1, having("az_b", (0, 1)))
+
+    # Step nodes, each between two static trim controls
+    net("trim3_b", 1, having("trim3_b", (0, 1)))
+    for bit in ["3", "2", "1", "0", "h"]:
+        control = "half" if bit == "h" else f"trim{bit}"
+        net(f"step_{bit}n", 1, having(f"step_{bit}n", (0, 1)))
+        net(f"step_{bit}p", 1, having(f"step_{bit}p", (0, 1)), share=f"step_{bit}n", mirror=f"step_{bit}n")
+        net(control, 1, having(control, (0, 1)))
+    for control in ["trim2_b", "trim1_b", "trim0_b", "half_b"]:
+        net(control, 1, having(control, (0, 1)))
+
+    net("mid_n", 1, ["steps_n", "xtrim.xsteph_n", "xtrim.xstep3_n", "xtrim.xreset_n"])
+    net("mid_p", 1, ["steps_p", "xtrim.xsteph_p", "xtrim.xstep3_p", "xtrim.xreset_p"], share="mid_n", mirror="mid_n")
+
+    # Core nets in the channel over the latch row. Each output runs straight from the NMOS
+    # latch to the input pair, and its track only reaches its output device. outp and outn
+    # share one track and g1 and g2 another, with empty tracks around them, so that each
+    # side sees the same neighbours.
+    latch = ["latch", "split"]
+    pmos_latch = ["pmos_latch"]
     pair = ["pair_low", "pair_high"]
-    net("g1", 3, ["xs1", "xz1"] + pair, at={"pair_low": -1.5})
-    net("g2", 3, ["xs2", "xz2"] + pair, at={"pair_low": 1.5}, share="g1")
+
+    # split_b falls only after the decision, but it drops on both sides onto the lowest
+    # track, which runs as far right as left, so that it meets both outputs alike.
+    net("split_b", 3, ["split", "xsplp", "xtswp2", "xtswn2"], at={"split": (-2.0, 2.0)}, balance=True)
     space(3)
-    net("outn", 3, latch + pmos_latch + pair + trim_n, at={"latch_low": -1.0, "pair_low": -0.5})
+    net("g1", 3, ["xs1", "xz1"] + pair, at={"pair_low": -2.0})
+    net("g2", 3, ["xs2", "xz2"] + pair, at={"pair_low": 2.0}, share="g1", mirror="g1")
     space(3)
-    net("outp", 3, latch + pmos_latch + pair + trim_p, at={"latch_low": 1.0, "pair_low": 0.5})
+    net("outn", 3, latch + pmos_latch + pair + ["xtrim.xout_n"], at={"latch": -1.0, "pair_low": -1.0})
+    net("outp", 3, latch + pmos_latch + pair + ["xtrim.xout_p"], at={"latch": 1.0, "pair_low": 1.0},
+        share="outn", mirror="outn")
     space(3)
-    net("ns", 3, latch + ["xnsn", "xnsp"], at={"latch_low": 0.0})
-    net("x", 3, ["xd1", "xd2", "xh1", "xh2", "xe", "xqs"] + pair, at={"pair_low": 2.5})
+    # ns runs as far left as right, so that it crosses both outputs' device drops
+    net("ns", 3, ["latch", "xnsn", "xnsp"], at={"latch": 0.0}, balance=True)
+    space(3)
+    space(3)
     net("t", 3, ["xcb", "xe", "xmt"])
-    net("hdr_b", 3, ["xh1", "xh2"])
-    net("vbp", 3, ["xmt"])
+
+    # Evaluate switch drive, beside t and away from evd, which moves the other way
+    net("tsw", 3, ["xe", "xtswp1", "xtswp2", "xtswn1"])
+    net("tswm", 3, ["xtswn1", "xtswn2"])
 
     # PMOS latch source and release. xreln discharges rel_b weakly, so its three devices
     # are placed together to keep the wire short.
-    net("xq", 3, pmos_latch + ["xqs"])
-    net("rel_b", 3, ["xrelp", "xreln", "xqs"])
+    net("xq", 3, pmos_latch + ["xqs"], at={"pmos_latch": (-3.0, 3.0)}, balance=True)
+    net("rel_b", 3, ["xrelp", "xreln", "xqs"], share="t")
 
-    # Evaluate drivers
-    net("ev", 3, ["xevbn", "xevbp"])
-    net("evb", 3, ["xevbn", "xevdn", "xevbp", "xevdp", "xe"])
-    net("evd", 3, ["xevdn", "xnsn", "xevdp", "xnsp", "xrelp", "xreln"])
+    # Evaluate drivers, beside the devices on evd
+    net("ev", 3, ["xevbn", "xevbp", "xtswp1", "xtswn1"])
+    net("evb", 3, ["xevbn", "xevdn", "xevbp", "xevdp"])
+    net("evd", 3, ["xevdn", "xnsn", "xevdp", "xnsp", "xrelp", "xreln", "xsplp"])
+
+    # Put x near the channel's upper edge, nearest most of its devices, with empty tracks
+    # beside it
+    space(3)
+    net("x", 3, ["xd1", "xd2", "xh1", "xh2", "xe", "xqs"] + pair, at={"pair_low": 0.0})
+    space(3)
+    net("vbp", 3, ["xmt"])
+    net("hdr_b", 3, ["xh1", "xh2"], share="vbp")
 
     # Supplies
-    rail(["xtrim.xi0p", "xtrim.xi1p", "xtrim.xi2p", "xtrim.xi3p", "xtrim.xicp", "xcalp"])
-    rail(["xtrim.xi0n", "xtrim.xi1n", "xtrim.xi2n", "xtrim.xi3n", "xtrim.xicn", "xcaln"])
-    rail(["xz1", "xz2", "xd1", "xd2", "xnsn", "xevbn", "xevdn", "xreln", "xcb"])
-    rail(["xevbp", "xevdp", "xnsp", "xh1", "xh2", "xmt", "xrelp"])
+    for row in range(len(devices.ROWS)):
+        supply = "vss" if devices.ROWS[row][0] == "nmos" else "vdda"
+        rail([name for name, unit in units.items()
+              if layout.row_of[name] == row and supply in getattr(unit, "sd_tracks", [])])
     spine("vss", "left")
     spine("vdda", "right")
 

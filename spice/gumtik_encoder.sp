@@ -10,23 +10,24 @@ xset_pre set_b srl vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ recharges the se
 xset_keep set_b set vddd vddd sg13_lv_pmos w=0.15u l=1u ng=1 $ keeper, weak and long so a write wins at a 0.7 V winner, slow_cold
 xset_inv_p set set_b vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xset_inv_n set set_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-xset_foot set_b srl set_mid vss sg13_lv_nmos w=1u l=0.13u ng=1 $ footer, as wide as the sense device
-xset_diff set_mid outp outn vss sg13_lv_nmos w=1u l=0.13u ng=1 $ width sets the write at low overdrive, 0.5 to 0.6 ns from a 0.6 V difference to q at slow_cold
+xset_foot set_b srl set_mid vss sg13_lv_nmos w=2u l=0.13u ng=1 $ footer, as wide as the sense device
+xset_diff set_mid outp outn vss sg13_lv_nmos w=2u l=0.13u ng=1 $ width sets the write near threshold, 0.25 ns from a 0.5 V difference to the sense node at slow_cold
 
 * reset sense, outn high and outp low
 xrst_pre reset_b srl vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xrst_keep reset_b reset vddd vddd sg13_lv_pmos w=0.15u l=1u ng=1
-xrst_inv_p reset reset_b vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xrst_inv_p reset reset_b vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ also drives the direct reset of q
 xrst_inv_n reset reset_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-xrst_foot reset_b srl rst_mid vss sg13_lv_nmos w=1u l=0.13u ng=1
-xrst_diff rst_mid outn outp vss sg13_lv_nmos w=1u l=0.13u ng=1
+xrst_foot reset_b srl rst_mid vss sg13_lv_nmos w=2u l=0.13u ng=1
+xrst_diff rst_mid outn outp vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * nand latch, q = nand(set_b, qb_int)
 xq_pa q set_b vddd vddd sg13_lv_pmos w=0.8u l=0.13u ng=1 $ drives the bubble gates and the therm buffer, about 10 fF
 xq_pb q qb_int vddd vddd sg13_lv_pmos w=0.8u l=0.13u ng=1
 xq_na q set_b q_mid vss sg13_lv_nmos w=0.8u l=0.13u ng=1
 xq_nb q_mid qb_int vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1
-xqi_pa qb_int reset_b vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ internal, loaded by the q gate only, so a reset reaches q in two fast stages
+xq_nr q reset vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 $ pulls q low one stage after reset_b falls, ahead of qb_int
+xqi_pa qb_int reset_b vddd vddd sg13_lv_pmos w=1.2u l=0.13u ng=1 $ internal, loaded by the q gate only, so a reset reaches q in two fast stages
 xqi_pb qb_int q vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xqi_na qb_int reset_b qi_mid vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 xqi_nb qi_mid q vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
