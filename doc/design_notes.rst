@@ -421,7 +421,7 @@ Substrate marker in the PMOS PCell
    The kit's PMOS PCell draws a Substrate shape over its last drain pad. The assembly keeps
    only the drawing layers of each device.
 
-Decision time on the extracted comparator, not met
+Decision time on the first drawings
    The specification holds the 2.0 ns decision time on the extracted comparator at
    slow_cold. Each attempt below was measured with the decision bench on the netlist that
    ``signoff/gumtik_cmp.toml`` extracts (3 mV overdrive, code 8, no mismatch).
@@ -463,6 +463,46 @@ Coupling-cell trim in the layout
    extracted threshold sits 21 mV above the schematic's at tt. A compact cell, with the
    NMOS pair and the reset PMOS abutted and the middle node in Metal1 only, is the next
    step, and the trim bench must then run on the extracted netlist.
+
+Decision time on the extracted comparator, met
+   The comparator was redrawn with the compact trim and the core whose evaluate switch is
+   cut at the split. Each output carries 11.06 fF of wiring, x 13.85 fF, ns 10.1 fF and
+   each gate about 6.6 fF. The decision bench on the extracted netlist
+   (``signoff run signoff/gumtik_cmp.toml``) gives 1.47 ns at 0.12 V and 1.51 ns at 0.40 V
+   at slow_cold, against 1.15 and 1.33 ns on the schematic. The steps toward it, each
+   extracted at slow_cold, 0.12 / 0.40 V: straight output lines 2.22 / 2.35 ns; dummies on
+   their own diffusion 2.10 / 2.23 ns; latch sources on the outer strips 2.07 / 2.20 ns;
+   balanced track orders 2.04 / 2.11 ns; the new core with the split detector 1.76 /
+   1.59 ns; evaluate drivers beside the evd devices 1.62 / 1.55 ns; ns pull-down at 8 um
+   1.47 / 1.51 ns. x misses its 10 fF target by about 4 fF, because in this row and channel
+   style the pair, headers and pre-discharge devices each carry their own tracks.
+
+Lumped junction moved to x
+   With x on the outer strips of the pair rows, the end dummies sat on x, and Magic put x's
+   whole diffusion a second time on one of them (7.24 um2). Zeroing that entry in a scratch
+   copy of the deck took the decision at slow_cold, 0.40 V, from 2.49 to 2.30 ns. Each
+   dummy now stands on its own diffusion with every terminal on vdda. Each middle node of
+   the trim still carries such a lump (4.11 um2 on one step device a side), because every
+   coupling device there has its source and drain on the middle node.
+
+Unequal drain diffusion in a one-row latch
+   With the NMOS latch in one row ordered outn, ns, outp, ns, outn, outn had both end strips
+   (2.04 um2 against 1.14 um2 of drain). The sources now take the outer and middle strips,
+   and the two devices of each latch pair stand side by side, with centroids about 1.8 um
+   apart for the NMOS pair.
+
+Equal output totals still shifted the threshold
+   With outp and outn within 0.1 fF, the extracted threshold at slow_cold, 0.40 V, sat at
+   4.53 mV against 0.59 mV with every wiring capacitor deleted. The outputs coupled
+   unequally to moving nets (g1 and g2, ns, xq, evd). Per-array track orders, empty tracks
+   and mirrored shared tracks brought every moving partner within 0.08 fF, and the
+   threshold moved to -0.03 mV (0.72 mV on the schematic).
+
+Step nodes beside each other
+   The ten step nodes first lay on adjacent tracks, 4.7 fF apart. A falling step node pulls
+   an unselected neighbour held only by its off device, which then couples into the middle
+   node as if selected. Each step track now lies between two static trim controls. ns_copy
+   first coupled 8.7 fF into az_b and the trim's ev track 11 fF into tap. Both were moved.
 
 Extracted fingers as separate devices
    Magic writes every finger as its own device, so the extracted comparator with the
