@@ -64,12 +64,12 @@ DEVICES += [
     ("xtrim.xevb_p", "pmos", 1.2, 0.13, 1, "trim_evb", "ev", "vdda"),
     ("xtrim.xevb_n", "nmos", 0.6, 0.13, 1, "trim_evb", "ev", "vss"),
     ("xtrim.xevb_load", "pmos", 4, 0.13, 1, "vdda", "trim_evb", "vdda"),
-    ("xtrim.xevd_p", "pmos", 0.6, 0.13, 1, "trim_evd", "trim_evb", "vdda"),
-    ("xtrim.xevd_n", "nmos", 0.3, 0.13, 1, "trim_evd", "trim_evb", "vss"),
+    ("xtrim.xevd_p", "pmos", 1.2, 0.13, 1, "trim_evd", "trim_evb", "vdda"),
+    ("xtrim.xevd_n", "nmos", 0.6, 0.13, 1, "trim_evd", "trim_evb", "vss"),
     ("xtrim.xevd_load_p", "pmos", 0.3, 0.13, 1, "vdda", "trim_evd", "vdda"),
     ("xtrim.xevd_load_n", "nmos", 0.15, 1, 1, "vss", "trim_evd", "vss"),
     ("xtrim.xns_p", "pmos", 0.5, 0.13, 1, "ns_copy", "trim_evd", "vdda"),
-    ("xtrim.xns_n", "nmos", 2, 0.13, 1, "ns_copy", "trim_evd", "vss"),
+    ("xtrim.xns_n", "nmos", 8, 0.13, 1, "ns_copy", "trim_evd", "vss"),
     ("xtrim.xazb_p", "pmos", 0.3, 0.13, 1, "az_b", "az", "vdda"),
     ("xtrim.xazb_n", "nmos", 0.15, 0.13, 1, "az_b", "az", "vss"),
 ]
@@ -105,10 +105,10 @@ STEP_FINGERS = {"0": 1, "1": 2, "2": 4}
 for side in "pn":
     middle = f"mid_{side}"
     DEVICES += [
-        (f"xtrim.xout_{side}", "nmos", 3.3, 0.13, 1, middle, f"out{side}", middle),
+        (f"xtrim.xout_{side}", "nmos", 6.6, 0.13, 1, middle, f"out{side}", middle),
         (f"xtrim.xreset_{side}", "pmos", 0.15, 0.13, 1, middle, "az_b", "vdda"),
         (f"xtrim.xsteph_{side}", "nmos", 0.15, 0.13, 1, middle, f"step_h{side}", middle),
-        (f"xtrim.xstep3_{side}", "nmos", 2.42, 0.13, 1, middle, f"step_3{side}", middle),
+        (f"xtrim.xstep3_{side}", "nmos", 2.74, 0.13, 1, middle, f"step_3{side}", middle),
     ]
     DEVICES += [(f"xtrim.xstep{bit}_{side}", "nmos", UNIT_W * count, UNIT_L, 1, middle, f"step_{bit}{side}", middle)
                 for bit, count in STEP_FINGERS.items()]
@@ -197,7 +197,7 @@ ARRAYS["pmos_latch"].update(sd_order=["xq", "outn", "outp"], gate_order=["outp",
 
 # Devices drawn with more fingers than the schematic gives, to keep rows low
 FOLDS = {"xmuxv": 4, "xmuxt": 4, "xmuxr": 4, "xs1": 2, "xs2": 2, "xe": 4, "xnsn": 4,
-         "xtrim.xevb_load": 2, "xtrim.xns_n": 2, "xtrim.xstep3_p": 4, "xtrim.xstep3_n": 4, "xtrim.xsel3p_n": 2, "xtrim.xsel3p_p": 2,
+         "xtrim.xevb_load": 2, "xtrim.xout_p": 2, "xtrim.xout_n": 2, "xtrim.xns_n": 4, "xtrim.xstep3_p": 4, "xtrim.xstep3_n": 4, "xtrim.xsel3p_n": 2, "xtrim.xsel3p_p": 2,
          "xtrim.xsel3n_n": 2, "xtrim.xsel3n_p": 2}
 
 

@@ -5,16 +5,17 @@
 * local copy of ns
 * The step nodes must fall with the comparator's ns, when the NMOS pair starts to
 * regenerate. A step taken 0.15 ns earlier or later changed the trim step by 2 to 4
-* times between corners, so this chain repeats the comparator's own, with its loads.
+* times between corners, so this chain repeats the comparator's own. It is sized for the
+* drawn loads, because ns_copy carries 33 fF of wiring and the five selected step nodes.
 xevb_p evb ev vdda vdda sg13_lv_pmos w=1.2u l=0.13u       ; as the comparator's evaluate driver
 xevb_n evb ev vss vss sg13_lv_nmos w=0.6u l=0.13u
 xevb_load vdda evb vdda vdda sg13_lv_pmos w=4u l=0.13u    ; gate of the evaluate switch
-xevd_p evd evb vdda vdda sg13_lv_pmos w=0.6u l=0.13u
-xevd_n evd evb vss vss sg13_lv_nmos w=0.3u l=0.13u
+xevd_p evd evb vdda vdda sg13_lv_pmos w=1.2u l=0.13u      ; drives the 8u pull-down, evd within 16 ps of the comparator's
+xevd_n evd evb vss vss sg13_lv_nmos w=0.6u l=0.13u
 xevd_load_p vdda evd vdda vdda sg13_lv_pmos w=0.3u l=0.13u ; gates of the PMOS latch release
 xevd_load_n vss evd vss vss sg13_lv_nmos w=0.15u l=1u
 xns_p ns_copy evd vdda vdda sg13_lv_pmos w=0.5u l=0.13u
-xns_n ns_copy evd vss vss sg13_lv_nmos w=2u l=0.13u       ; as the ns pull-down
+xns_n ns_copy evd vss vss sg13_lv_nmos w=8u l=0.13u       ; within 10 ps of ns, extracted, where 2u fell 0.16 ns late
 
 * middle node reset
 xazb_p az_b az vdda vdda sg13_lv_pmos w=0.3u l=0.13u
@@ -84,23 +85,24 @@ xoffhn step_hn half vdda vdda sg13_lv_pmos w=0.15u l=0.13u
 * but the netlist keeps ng=1. The model's ng lowers the overlap a finger (1.66, 2.98 and
 * 5.63 times one finger at ng=2, 4 and 8), while the extraction gives one device a finger,
 * and with ng the step from code 7 to 8 came out at -0.13 mV. Junction areas are given for
-* the drawn fingers. Bit 3 is 1% over eight units, so the step from 7 to 8 keeps up with
-* the mean step.
-xout_p mid_p outp mid_p vss sg13_lv_nmos w=3.3u l=0.13u            ; sets the step, 1.3 to 2.4 mV over corners and taps
+* the drawn fingers. In the drawing the wiring from step_2 and step_3 to the middle node
+* adds about 0.5 fF each, 1.5 units, against 0.05 to 0.09 fF for bits 0 and 1. Bit 3 is
+* therefore drawn 14% over eight units, so the step from 7 to 8 keeps up with the mean step.
+xout_p mid_p outp mid_p vss sg13_lv_nmos w=6.6u l=0.13u            ; sets the step, 0.95 to 1.69 mV over corners and taps, extracted
 xreset_p mid_p az_b vdda vdda sg13_lv_pmos w=0.15u l=0.13u       ; minimum, within 2 mV of vdda when az falls at slow_cold
 xstep0_p mid_p step_0p mid_p vss sg13_lv_nmos w=0.3u l=0.13u     ; unit, 0.34 fF of overlap
 xstep1_p mid_p step_1p mid_p vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.114p ps=2.56u pd=1.36u
 xstep2_p mid_p step_2p mid_p vss sg13_lv_nmos w=1.2u l=0.13u as=0.318p ad=0.228p ps=3.92u pd=2.72u
-xstep3_p mid_p step_3p mid_p vss sg13_lv_nmos w=2.42u l=0.13u as=0.641p ad=0.46p ps=5.75u pd=3.94u
+xstep3_p mid_p step_3p mid_p vss sg13_lv_nmos w=2.74u l=0.13u as=0.726p ad=0.521p ps=6.23u pd=4.26u
 xsteph_p mid_p step_hp mid_p vss sg13_lv_nmos w=0.15u l=0.13u    ; half unit
 
 * outn coupling
-xout_n mid_n outn mid_n vss sg13_lv_nmos w=3.3u l=0.13u
+xout_n mid_n outn mid_n vss sg13_lv_nmos w=6.6u l=0.13u
 xreset_n mid_n az_b vdda vdda sg13_lv_pmos w=0.15u l=0.13u
 xstep0_n mid_n step_0n mid_n vss sg13_lv_nmos w=0.3u l=0.13u
 xstep1_n mid_n step_1n mid_n vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.114p ps=2.56u pd=1.36u
 xstep2_n mid_n step_2n mid_n vss sg13_lv_nmos w=1.2u l=0.13u as=0.318p ad=0.228p ps=3.92u pd=2.72u
-xstep3_n mid_n step_3n mid_n vss sg13_lv_nmos w=2.42u l=0.13u as=0.641p ad=0.46p ps=5.75u pd=3.94u
+xstep3_n mid_n step_3n mid_n vss sg13_lv_nmos w=2.74u l=0.13u as=0.726p ad=0.521p ps=6.23u pd=4.26u
 xsteph_n mid_n step_hn mid_n vss sg13_lv_nmos w=0.15u l=0.13u
 
 .ends gumtik_trim
