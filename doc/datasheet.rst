@@ -6,14 +6,14 @@ driver, built as hard IP on IHP SG13G2 with sg13_lv devices. Fifteen offset-canc
 latch comparators compare the input with the taps of a 16-segment rppd ladder between
 vrefl and vrefh. Each comparator stores its own input devices' thresholds on its outputs
 before it evaluates, so the input pair's threshold mismatch cancels, and its gates stay
-driven through their input switches while the latch decides. The offset that remains is
-meant to be trimmed at start-up by a 4-bit MOS-capacitor array on each comparator's
-outputs, set by the calibration logic ``gumtik_cal``. The array in this release is the
-first cut and gives no usable step (see Known limitations).
+driven through their input switches while the latch decides. The evaluate switch of each
+tail opens once its outputs have split, so a comparator draws its tail current only
+through the decision. The offset that remains is trimmed at start-up by a 4-bit coupling
+trim on each comparator's outputs, which steps each output through overlap capacitance as
+the latch starts to regenerate, set by the calibration logic ``gumtik_cal``.
 
-The comparator with its trim is drawn and passes DRC and LVS, but the converter figures
-below still come from the schematic, because the drawn comparator misses its decision
-time (see Known limitations). Each figure names its run.
+The comparator with its trim is drawn, passes DRC and LVS, and the converter's benches
+simulate its extracted netlist. Each figure names its run and source.
 
 Operating conditions
 --------------------
@@ -35,7 +35,8 @@ Operating conditions
      - 100 MS/s, one clock
    * - Latency
      - the code of the conversion sampled after a rising clock edge is valid until the
-       next rising edge, from 4 ns after that edge at tt and about 4.2 ns at slow_cold
+       next rising edge, from 4 ns after that edge at tt and, by estimate, about 3.8 ns
+       at slow_cold
 
 Ports of gumtik_adc
 -------------------
@@ -66,8 +67,7 @@ Ports of gumtik_adc
        lowers the threshold by half a step so that the search rounds to the nearest code
    * - trim1_0 to trim15_3
      - in
-     - trim bits, comparator k bit b; a higher code is meant to raise that comparator's
-       threshold
+     - trim bits, comparator k bit b; a higher code raises that comparator's threshold
    * - d0 to d3
      - out
      - binary code, d3 the MSB
@@ -174,9 +174,11 @@ computed yet.
 Results
 -------
 
-Converter figures come from one whole ``signoff run signoff/gumtik.toml`` on the working
-tree of commit 19f025c (schematic). Layout figures come from ``signoff run
-signoff/gumtik_cmp.toml`` on the same tree (extracted layout).
+Figures for the drawn comparator come from ``signoff run signoff/gumtik_cmp.toml`` on the
+tree of commit a4bfa06 (extracted layout, Magic's netlist). Converter figures come from
+``signoff sim`` runs of single benches on the extracted comparator as the converter's
+configuration simulates it (fingers merged, see the design notes), on the trees named in
+the design notes. The whole CI run and its figures are recorded in ``doc/ci_runs.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -184,37 +186,31 @@ signoff/gumtik_cmp.toml`` on the same tree (extracted layout).
    * - Row (limit)
      - Figure
      - Source
-   * - Ramp codes and monotonicity, every corner (16 codes, 0 reversals)
-     - 16 codes, 0 reversals at tt, slow_cold and fast_hot
-     - schematic, ramp bench
-   * - Power at tt, 100 MS/s, ladder excluded (1.2 mW)
-     - 1.10 mW
-     - schematic, ramp bench
-   * - Offset sigma before trim, 30 samples (4 mV)
-     - 2.32 to 3.15 mV over tt, slow_cold and fast_hot at 0.12 and 0.40 V
-     - schematic, offset bench
    * - Decision time at slow_cold, 3 mV (2.0 ns)
-     - 1.81 and 1.94 ns at 0.12 and 0.40 V on the schematic; 2.67 ns at 0.12 V and no
-       decision at 0.40 V on the extracted layout (not met)
-     - schematic and extracted layout, decision bench
-   * - Residual offset after calibration (3 mV)
-     - -5.55 to +5.18 mV, and no threshold within 6 mV in 7 of 48 runs (not met)
-     - schematic, calibrate bench
+     - 1.48 and 1.53 ns at 0.12 and 0.40 V (1.15 and 1.33 ns on the schematic)
+     - extracted layout, decision bench
+   * - Offset sigma before trim, 30 samples (4 mV)
+     - 1.88 to 2.39 mV at 0.40 V and 3.56 mV at slow_cold 0.12 V; 4.08 mV at tt and
+       5.66 mV at fast_hot at 0.12 V (not met)
+     - extracted layout, offset bench
+   * - Trim step, every corner and tap (1.3 to 2.6 mV, own row)
+     - 0.95 to 1.48 mV, met at slow_cold and tt 0.12 V only (1.53 to 2.25 mV at all nine
+       points on the schematic)
+     - extracted layout, trim bench
+   * - Half step (0.3 to 0.7 steps, own row)
+     - 0.22 to 0.56 steps (0.50 to 0.55 on the schematic)
+     - extracted layout, trim bench
    * - Comparator layout
-     - 0 DRC errors, LVS match, 5705 um2
+     - 0 DRC errors, LVS match, 8447 um2
      - extracted layout
 
 Known limitations
 -----------------
 
-- The trim array in this release is the first cut. Codes 0 to 15 move the threshold by
-  less than 1 mV a code, with a sign that changes with corner and tap, so calibration
-  cannot remove the offset. A coupling-cell trim met the step rule at eight of nine
-  corner and tap points on the schematic but made the converter too large to simulate in
-  CI. See the design notes.
-- The drawn comparator misses its decision time at slow_cold, because of about 21 fF of
-  wiring on each output.
-- In the converter the thresholds sit about 6 mV below their taps at tt, because the
-  fifteen input devices kick vin through its source impedance while each tap has its own
-  decoupling. Calibration cannot see this term.
-- At slow_cold the code is valid about 4.2 ns after the clock edge, not 4 ns.
+- The trim steps on the drawn comparator lie below 1.3 mV at seven of nine corner and tap
+  points, because the wiring and junction of its coupling nodes attenuate the step, so
+  calibration does not yet bring every comparator within 3 mV.
+- The offset sigma of the drawn comparator exceeds 4 mV at 0.12 V at tt and fast_hot.
+- In the converter the thresholds sat about 6 mV below their taps at tt on the earlier
+  core, because the fifteen input devices kick vin through its source impedance while each
+  tap has its own decoupling. Calibration cannot see this term. It was not measured again.

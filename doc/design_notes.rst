@@ -258,6 +258,31 @@ Faster evaluate chain raised the offset
    Doubling the evb, evd and ns drivers moved ns forward and raised the sigma at
    slow_cold, 0.40 V from 4.49 to 5.11 mV for at most 0.12 ns. The chain was kept.
 
+Tail cut once the outputs split
+   The tail used to feed the losing side until ev fell, 72 to 83 uA a comparator at tt
+   after the decision (decision bench, schematic), about 0.4 mW of the converter's power.
+   A split detector (two 0.15/0.26 um NMOS from split_b to one output, gated by the other,
+   and a PMOS that recharges split_b while ev is low) now pulls split_b low once one output
+   exceeds the other by an NMOS threshold, and the evaluate switch's gate tsw is the NAND of
+   ev and split_b. The saved current funds a tail of four times the former W/L (64/0.25 um),
+   a 2/0.13 um PMOS latch and wider sense devices in the SR latch. On the schematic the
+   decision at slow_cold went from 1.81 / 1.94 ns to 1.15 / 1.35 ns (0.12 / 0.40 V), with
+   about 2 uA left after the decision, and the typical ramp's power from 1.10 to 0.83 mW.
+   With the ns pull-down at 2 um the loser sat at 0.46 V at fast_hot, 0.12 V, where the tail
+   carries about 390 uA, and the split was never seen, so that pull-down is now 8 um.
+
+Offset sigma on the extracted comparator, not met
+   The first whole run on the drawn comparator with this core gave, at 0.12 V, 5.66 mV at
+   fast_hot (17 samples before the run was stopped), 4.08 mV at tt and 3.56 mV at slow_cold
+   (30 samples), and 1.88 to 2.39 mV at 0.40 V (offset bench, extracted). The same core on
+   the schematic gave 4.15 mV at fast_hot, 0.12 V (16 samples), so the core, not the
+   drawing, moved it. Attempt one: a bias leg of 8/0.25 um, half the tail current, gave
+   5.27 mV at fast_hot, 0.12 V (16 samples, extracted) and 3.72 mV at tt, 0.12 V, with the
+   decision at 1.51 / 1.55 ns, so the tail current alone does not explain it; that change
+   was not kept. The gate error at ev on the extracted comparator is 2.4 to 2.9 mV at
+   fast_hot and slow_cold against the 0.5 mV the architecture allows, which points at the
+   kick of the larger tail and x into the gates. Two more attempts are still to be made.
+
 Trim by a step at the NMOS release
 ----------------------------------
 
@@ -368,6 +393,24 @@ Trim step on the faster core
    to 2.42 um, 1% over eight units, because the step from 7 to 8 trailed the mean step by 8%
    there. The spread between the smallest and largest step stayed near 1.8, against the 2.0
    that the rule allows.
+
+Trim step on the extracted comparator
+   Drawn, the compact trim first gave mean steps of 0.27 to 0.56 mV (trim bench on the
+   extracted netlist) against 1.53 to 2.25 mV on the schematic. Three causes were found on
+   the extracted netlist at slow_cold, 0.12 V. ns_copy fell 0.16 ns after the comparator's
+   ns (17 ps on the schematic), because it carries 33 fF of wiring against 10 fF and its
+   pull-down was still 2 um, so the step landed while the outputs were already splitting.
+   mid_p fell 0.375 V against 0.72 V on the schematic, under 6.6 fF of wiring and a middle-
+   node junction that Magic lumps on one finger (4.11 um2) while the model card gives every
+   other finger its default area. The step nodes' own wiring onto the middle node upset the
+   binary weights (the half unit's drop coupled 0.36 fF against its 0.17 fF of overlap).
+   The copy's pull-down went to 8 um and its evd driver was doubled (ns_copy now falls 6 ps
+   after ns), xout went from 3.3 to 6.6 um, the half unit's drop was moved (0.05 fF), and
+   bit 3 went to 2.74 um against the 0.5 fF of wiring on bits 2 and 3. The steps are now
+   0.95 to 1.48 mV, met at slow_cold and tt 0.12 V only, with half steps of 0.22 to 0.56.
+   The spread over the nine points is about 1.55, so a coupling about 1.4 times larger
+   (or a lighter middle node) and bit 3's wiring moved off the middle node are the next
+   steps; neither was run.
 
 Converter thresholds below their taps
    A ramp of 0.5 mV a conversion around tap 8 (scratch copy of the ramp bench, tt,

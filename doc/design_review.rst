@@ -206,13 +206,14 @@ cases by hand against the revised plan. The plan was changed for each case below
        comparator, the model, agreement, logic and flow benches.
      - medium
      - One cycle a bisection step, a shared bench set-up, longest runs first.
-     - wall time of the whole CI run, recorded in the design notes with its longest runs.
+     - wall time of the whole CI run, recorded in doc/ci_runs.rst with its longest runs.
    * - R18
      - PMOS latch to vdda. A winner held at vdda lets the reference-side input device feed
        x backward, so the tail limits nothing and about 100 uA flows until ev falls,
        which puts the converter near 1.33 mW.
      - high
-     - The PMOS latch's sources go on x, so the static current stays the tail's.
+     - The PMOS latch's sources go on x, so the static current stays the tail's, and the
+       evaluate switch opens once the outputs have split, which leaves a few uA.
      - decision bench prints the comparator's own supply current between its decision and
        ev's fall; power row on the ramp at tt.
    * - R19
