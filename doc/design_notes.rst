@@ -271,6 +271,16 @@ Tail cut once the outputs split
    With the ns pull-down at 2 um the loser sat at 0.46 V at fast_hot, 0.12 V, where the tail
    carries about 390 uA, and the split was never seen, so that pull-down is now 8 um.
 
+Power on the extracted comparator, not met
+   The typical ramp on the drawn comparator (``signoff sim`` of the ramp bench on the tree
+   of commit a4bfa06, extracted, fingers merged) gave 1.57 mW, with 0.98 mA on vdda and
+   0.32 mA on vddd, against 0.83 mW for the same core on the schematic with the first-cut
+   trim and 1.30 mW for the earlier drawing with the earlier core. The drawing carries
+   444 fF of wiring a comparator, and much of it is on lines that swing every cycle (ns_copy
+   33 fF, t 20 fF, each step node 8 to 12 fF, the trim's ev chain), which at 100 MHz and
+   1.2 V costs about 14 uW a comparator for each 100 fF. No attempt at this limit has been
+   made on the drawing yet.
+
 Offset sigma on the extracted comparator, not met
    The first whole run on the drawn comparator with this core gave, at 0.12 V, 5.66 mV at
    fast_hot (17 samples before the run was stopped), 4.08 mV at tt and 3.56 mV at slow_cold
