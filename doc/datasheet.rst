@@ -174,11 +174,10 @@ computed yet.
 Results
 -------
 
-Figures for the drawn comparator come from ``signoff run signoff/gumtik_cmp.toml`` on the
-tree of commit a4bfa06 (extracted layout, Magic's netlist). Converter figures come from
-``signoff sim`` runs of single benches on the extracted comparator as the converter's
-configuration simulates it (fingers merged, see the design notes), on the trees named in
-the design notes. The whole CI run and its figures are recorded in ``doc/ci_runs.rst``.
+Converter figures come from the whole CI run on a clean clone of commit a650da4
+(``signoff run signoff/gumtik.toml``), whose benches simulate the extracted comparator with
+its parallel fingers merged. The layout figure comes from ``signoff run
+signoff/gumtik_cmp.toml`` on the tree of commit a4bfa06 (extracted layout).
 
 .. list-table::
    :header-rows: 1
@@ -186,20 +185,28 @@ the design notes. The whole CI run and its figures are recorded in ``doc/ci_runs
    * - Row (limit)
      - Figure
      - Source
+   * - Ramp codes and monotonicity, every corner (16 codes, 0 reversals)
+     - 16 codes, 0 reversals at tt, slow_cold and fast_hot
+     - extracted comparator, ramp bench
+   * - Power at tt, 100 MS/s, ladder excluded (1.2 mW)
+     - 1.57 mW (not met)
+     - extracted comparator, ramp bench
    * - Decision time at slow_cold, 3 mV (2.0 ns)
-     - 1.48 and 1.53 ns at 0.12 and 0.40 V (1.15 and 1.33 ns on the schematic)
-     - extracted layout, decision bench
+     - 1.48 and 1.53 ns at 0.12 and 0.40 V
+     - extracted comparator, decision bench
    * - Offset sigma before trim, 30 samples (4 mV)
-     - 1.88 to 2.39 mV at 0.40 V and 3.56 mV at slow_cold 0.12 V; 4.08 mV at tt and
-       5.66 mV at fast_hot at 0.12 V (not met)
-     - extracted layout, offset bench
+     - 2.62 to 2.76 mV at 0.40 V at tt and slow_cold; 4.05 mV at fast_hot 0.40 V and
+       5.30 to 6.82 mV at 0.12 V (not met)
+     - extracted comparator, offset bench
+   * - Residual offset after calibration, 8 samples (3 mV)
+     - -0.66 to +2.72 mV
+     - extracted comparator, calibrate bench
    * - Trim step, every corner and tap (1.3 to 2.6 mV, own row)
-     - 0.95 to 1.48 mV, met at slow_cold and tt 0.12 V only (1.53 to 2.25 mV at all nine
-       points on the schematic)
-     - extracted layout, trim bench
+     - 0.95 to 1.69 mV, met at 0.12 V at tt and slow_cold only
+     - extracted comparator, trim bench
    * - Half step (0.3 to 0.7 steps, own row)
-     - 0.22 to 0.56 steps (0.50 to 0.55 on the schematic)
-     - extracted layout, trim bench
+     - 0.22 to 0.56 steps
+     - extracted comparator, trim bench
    * - Comparator layout
      - 0 DRC errors, LVS match, 8447 um2
      - extracted layout
@@ -208,9 +215,10 @@ Known limitations
 -----------------
 
 - The trim steps on the drawn comparator lie below 1.3 mV at seven of nine corner and tap
-  points, because the wiring and junction of its coupling nodes attenuate the step, so
-  calibration does not yet bring every comparator within 3 mV.
-- The offset sigma of the drawn comparator exceeds 4 mV at 0.12 V at tt and fast_hot.
+  points, because the wiring and junction of its coupling nodes attenuate the step.
+- The offset sigma of the drawn comparator exceeds 4 mV at 0.12 V at every corner and at
+  fast_hot 0.40 V.
+- Power at tt is 1.57 mW against 1.2 mW.
 - In the converter the thresholds sat about 6 mV below their taps at tt on the earlier
   core, because the fifteen input devices kick vin through its source impedance while each
   tap has its own decoupling. Calibration cannot see this term. It was not measured again.

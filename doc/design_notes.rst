@@ -284,7 +284,10 @@ Power on the extracted comparator, not met
 Offset sigma on the extracted comparator, not met
    The first whole run on the drawn comparator with this core gave, at 0.12 V, 5.66 mV at
    fast_hot (17 samples before the run was stopped), 4.08 mV at tt and 3.56 mV at slow_cold
-   (30 samples), and 1.88 to 2.39 mV at 0.40 V (offset bench, extracted). The same core on
+   (30 samples), and 1.88 to 2.39 mV at 0.40 V (offset bench, extracted). After the trim's
+   coupling was widened for the drawing, the CI run on the tree of commit a650da4 gave 5.40,
+   5.30 and 6.82 mV at 0.12 V (tt, slow_cold, fast_hot), 4.05 mV at fast_hot 0.40 V and 2.62
+   to 2.76 mV at 0.40 V elsewhere (30 samples, extracted). The same core on
    the schematic gave 4.15 mV at fast_hot, 0.12 V (16 samples), so the core, not the
    drawing, moved it. Attempt one: a bias leg of 8/0.25 um, half the tail current, gave
    5.27 mV at fast_hot, 0.12 V (16 samples, extracted) and 3.72 mV at tt, 0.12 V, with the
@@ -403,6 +406,23 @@ Trim step on the faster core
    to 2.42 um, 1% over eight units, because the step from 7 to 8 trailed the mean step by 8%
    there. The spread between the smallest and largest step stayed near 1.8, against the 2.0
    that the rule allows.
+
+Residual offset after calibration, met
+   In the CI run on the tree of commit a650da4 every one of the 48 calibrate runs (8
+   samples at each corner and end tap, extracted comparator) came within -0.66 to +2.72 mV
+   of its tap, against +-3 mV, although the trim steps there are only 0.95 to 1.48 mV. The
+   pending row was then stale and failed that run.
+
+Waveforms at slow_cold on the drawn comparator
+   The decision bench of that CI run (slow_cold, 0.40 V, extracted) was rerun as a scratch
+   copy with every phase line, the gates, outputs, x, ns, tsw, q and the middle nodes
+   written out. Every phase line swings from about -0.03 V to 1.10 V of 1.08 V. The outputs
+   store 0.57 V and split to 0.02 and 1.03 V, q settles 1.6 ns after ev, tsw rises again
+   about 2 ns after ev once the split is seen and x then droops to 0.92 V, and mid_p and
+   mid_n step down as ns falls. The gates sit within 0.06 mV of their sources 0.3 ns before
+   ev, but 2.3 to 2.7 mV off at ev's crossing of vdda/2, where ev's own edge and tsw's fall
+   couple into them, and both are kicked about 18 mV above their sources as x rises. The
+   decision figure matched the CI run's (1.533 ns).
 
 Trim step on the extracted comparator
    Drawn, the compact trim first gave mean steps of 0.27 to 0.56 mV (trim bench on the

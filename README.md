@@ -17,15 +17,18 @@ Gumtik is a 4-bit, 100 MS/s self-calibrating flash quantizer, delivered as hard 
 
 ## Results
 
-Figures for the drawn comparator come from `signoff run signoff/gumtik_cmp.toml` on the tree of commit a4bfa06 (extracted layout). The other figures come from single-bench `signoff sim` runs on the extracted comparator as the converter's configuration simulates it, named in `doc/design_notes.rst`. The whole CI run, its verdict, wall time and longest runs are recorded in `doc/ci_runs.rst`. Mismatch figures use 30 fixed-seed samples (offset) at taps 0.12 and 0.40 V.
+Unless marked otherwise, each figure comes from the whole `bash .ci/run` on a clean clone of commit a650da4 (`signoff run signoff/gumtik.toml`, 45 minutes 40 s on 8 cores), whose benches simulate the extracted comparator with its parallel fingers merged (`make extracted`). signoff's own table labels these rows "on the schematic", although every run's netlist holds the merged extraction. That run failed only on a stale pending row, recorded in `doc/ci_runs.rst`. Layout figures come from `signoff run signoff/gumtik_cmp.toml` on the tree of commit a4bfa06 (extracted layout, Magic's netlist). Mismatch figures use 30 fixed-seed samples (offset) or 8 (calibrate) at taps 0.12 and 0.40 V.
 
 | row (limit) | figure | source | status |
 |---|---|---|---|
-| decision time, slow_cold, 3 mV (2.0 ns) | 1.48 / 1.53 ns (0.12 / 0.40 V); schematic 1.15 / 1.33 ns | extracted layout, decision bench | met |
-| offset sigma before trim (4 mV) | 1.88 to 2.39 mV at 0.40 V, 3.56 mV at slow_cold 0.12 V, 4.08 mV at tt 0.12 V, 5.66 mV at fast_hot 0.12 V (17 samples) | extracted layout, offset bench | missed at 0.12 V, pending |
-| trim steps, every corner and tap (1.3 to 2.6 mV, half step 0.3 to 0.7, own rows) | steps 0.95 to 1.48 mV, half steps 0.22 to 0.56; schematic 1.53 to 2.25 mV and 0.50 to 0.55 | extracted layout, trim bench | step minimum and half step missed, pending |
-| residual offset after calibration (+-3 mV) | not run on this drawing before the CI run | extracted layout, calibrate bench | pending |
-| ramp codes, monotonicity, power | see `doc/ci_runs.rst` | extracted layout, ramp bench | |
+| ramp codes and monotonicity, every corner (16 codes, 0 reversals) | 16 codes, 0 reversals at tt, slow_cold and fast_hot | extracted comparator, ramp bench | met |
+| power at tt, ladder excluded (1.2 mW) | 1.57 mW (1.15 mW at slow_cold, 2.28 mW at fast_hot, not held) | extracted comparator, ramp bench | missed, pending |
+| decision time, slow_cold, 3 mV (2.0 ns) | 1.48 / 1.53 ns (0.12 / 0.40 V); schematic 1.15 / 1.33 ns | extracted comparator, decision bench | met |
+| offset sigma before trim (4 mV) | 5.40 / 2.76 mV tt, 5.30 / 2.62 mV slow_cold, 6.82 / 4.05 mV fast_hot (0.12 / 0.40 V) | extracted comparator, offset bench | missed, pending |
+| residual offset after calibration (+-3 mV) | -0.66 to +2.72 mV over 48 runs | extracted comparator, calibrate bench | met |
+| trim steps, every corner and tap (1.3 to 2.6 mV, own rows) | 0.95 to 1.69 mV, met at 0.12 V at tt and slow_cold; schematic 1.53 to 2.25 mV | extracted comparator, trim bench | step minimum missed, pending |
+| trim half step (0.3 to 0.7 steps, own row) | 0.22 to 0.56 steps; schematic 0.50 to 0.55 | extracted comparator, trim bench | missed, pending |
+| phase gap, swing and power (100 ps, 95%, 580 uW, own rows) | 132 ps at fast_hot, 100%, 245 uW | schematic, phase bench | met |
 | crossings (phase, decision and trim benches) | every row met at the four crossing corners | schematic, `make crossings`, `doc/crossings.md` | recorded |
 | comparator layout: DRC, LVS, extraction, LU.b and wide-metal spacing | 0 errors, match, passes, no violation; 8447 um2 | extracted layout, `signoff/gumtik_cmp.toml` and `make layout-check` | met |
 | linearity, SNDR, model agreement | not built yet | model | pending |
