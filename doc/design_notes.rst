@@ -287,14 +287,16 @@ Offset sigma on the extracted comparator, not met
    (30 samples), and 1.88 to 2.39 mV at 0.40 V (offset bench, extracted). After the trim's
    coupling was widened for the drawing, the CI run on the tree of commit a650da4 gave 5.40,
    5.30 and 6.82 mV at 0.12 V (tt, slow_cold, fast_hot), 4.05 mV at fast_hot 0.40 V and 2.62
-   to 2.76 mV at 0.40 V elsewhere (30 samples, extracted). The same core on
-   the schematic gave 4.15 mV at fast_hot, 0.12 V (16 samples), so the core, not the
-   drawing, moved it. Attempt one: a bias leg of 8/0.25 um, half the tail current, gave
+   to 2.76 mV at 0.40 V elsewhere (30 samples, extracted). The same core on the schematic
+   gave 4.15 mV at fast_hot, 0.12 V (16 samples), against 3.09 mV for the earlier core on the
+   same seeds, so the core raised it first and the drawing with its wider trim coupling
+   raised it further. Attempt one: a bias leg of 8/0.25 um, half the tail current, gave
    5.27 mV at fast_hot, 0.12 V (16 samples, extracted) and 3.72 mV at tt, 0.12 V, with the
    decision at 1.51 / 1.55 ns, so the tail current alone does not explain it; that change
    was not kept. The gate error at ev on the extracted comparator is 2.4 to 2.9 mV at
-   fast_hot and slow_cold against the 0.5 mV the architecture allows, which points at the
-   kick of the larger tail and x into the gates. Two more attempts are still to be made.
+   fast_hot and slow_cold against the 0.5 mV the architecture allows. At slow_cold it comes
+   from ev's own edge and tsw's fall (see Waveforms at slow_cold on the drawn comparator).
+   Two more attempts are still to be made.
 
 Trim by a step at the NMOS release
 ----------------------------------
@@ -410,7 +412,7 @@ Trim step on the faster core
 Residual offset after calibration, met
    In the CI run on the tree of commit a650da4 every one of the 48 calibrate runs (8
    samples at each corner and end tap, extracted comparator) came within -0.66 to +2.72 mV
-   of its tap, against +-3 mV, although the trim steps there are only 0.95 to 1.48 mV. The
+   of its tap, against +-3 mV, although the trim steps there are only 0.95 to 1.69 mV. The
    pending row was then stale and failed that run.
 
 Waveforms at slow_cold on the drawn comparator
