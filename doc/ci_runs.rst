@@ -34,3 +34,10 @@ separate ``signoff run signoff/gumtik_cmp.toml`` on the same drawing.
 The slow_cold ramp alone sets the wall time, against the 15 minutes the runtime table
 aims at, so the 30-minute aim is missed. The ramp bench's time limit was raised from 40 to
 90 minutes for it.
+
+Commit 3f57f98
+--------------
+
+CI passed on this commit in 2591 s (43 minutes 11 s) of wall time. The run's log was not
+kept, so its five longest runs are not recorded here. A separate clean-clone run of the
+same commit was started but stopped before its verdict, and its figures are not used.
