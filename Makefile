@@ -9,7 +9,7 @@ RAMP_RUN := build/signoff/gumtik.sim.ramp/spec/ramp/tt
 
 all: doc/transfer_tt.png
 
-# typical ramp and its transfer curve
+# run the typical ramp and plot its transfer curve
 ramp:
 	signoff sim signoff/gumtik.toml ramp --corner tt
 
@@ -48,11 +48,11 @@ signoff: rtl layout extracted
 clean:
 	rm -rf build
 
-# trim steps over codes, taps and corners, recorded in doc/trim_sweep.md
+# sweep the trim steps over codes, taps and corners into doc/trim_sweep.md
 trim-sweep:
 	$(PYTHON) scripts/trim_sweep.py --report doc/trim_sweep.md
 
-# shortest block benches at the crossings of the ranges, recorded in doc/crossings.md
+# run the shortest block benches at the crossings of the ranges into doc/crossings.md
 CROSSINGS_JOBS ?= 4
 crossings: rtl
 	mkdir -p build
@@ -64,7 +64,7 @@ crossings: rtl
 	  echo "at every crossing corner of that file."; echo; \
 	  cat build/crossings/spec/table.md; } > doc/crossings.md
 
-# comparator layout from the kit's cells and the assembly script
+# draw the comparator from the kit's cells and the assembly script
 KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
@@ -77,7 +77,7 @@ build/layout/pcells.gds: layout/pcells.py layout/devices.py
 build/gds/gumtik_cmp.gds: build/layout/pcells.gds layout/gumtik_cmp.py layout/devices.py
 	$(PYTHON) layout/gumtik_cmp.py --pcells $< --out $@
 
-# LU.b and wide-metal spacing, measured apart from the kit's deck
+# check LU.b and wide-metal spacing apart from the kit's deck
 layout-check: build/gds/gumtik_cmp.gds
 	$(PYTHON) layout/rules.py $<
 

@@ -4,12 +4,12 @@ Gumtik comparator calibration with the start-up logic
 
 .include benches/comparator_setup.inc
 
-* reset released at 20 ns, no recal
+* release reset at 20 ns, no recal
 vreset reset_source 0 pwl(0 0 20n 0 20.1n {vdd})
 vrecal recal_source 0 0
 vfixed fixed_source 0 0
 
-* calibration logic in Icarus, comparator 1 on q, the other decisions held low
+* run the calibration logic in Icarus, comparator 1 on q, the other decisions held low
 * The logic is built for this bench with 3 votes a bit in place of 31, because devices are
 * noiseless in a transient and every settled vote is the same. SETTLE is kept at 2.
 aread [clk reset_source recal_source fixed_source q] [clk_d reset_d recal_d fixed_d q_d] to_logic
@@ -23,7 +23,7 @@ adrive [cal_d trim3_d trim2_d trim1_d trim0_d done_d]
 + [cal_out trim3_out trim2_out trim1_out trim0_out done] to_pins
 .model to_pins dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=100p t_fall=100p
 
-* gate output resistance of the logic's drivers, half step tied to cal as in the converter
+* drive the pins through the logic's gate output resistance, half step tied to cal as in the converter
 rcal cal_out cal 1k
 rhalf cal half 1
 rtrim0 trim0_out trim0 1k

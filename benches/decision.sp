@@ -77,7 +77,7 @@ end
 if const.unwritten gt 0
   echo "decision: cycle $&const.unwritten left the SR latch unwritten, wrote both sides or went the wrong way, no figure"
 else
-  * decision time of the last four cycles, from ev on the comparator pin to q
+  * time the last four decisions, from ev on the comparator pin to q
   let half_a = v(vdda)[length(v(vdda)) - 1] / 2
   let half_d = v(vddd)[length(v(vddd)) - 1] / 2
   let worst = 0

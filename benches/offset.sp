@@ -75,7 +75,7 @@ else
   end
 end
 
-* gate settling at ev and the stored difference, last cycle
+* report gate settling at ev and the stored difference, last cycle
 let half = v(vddd)[length(v(vddd)) - 1] / 2
 let t_last = const.t_edge
 meas tran ev_rise when v(ev)=$&half rise=1 from=$&t_last

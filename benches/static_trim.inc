@@ -1,6 +1,6 @@
 * Gumtik trim pins held at a code
 
-* code, cal and half step as static logic levels through 1 kohm
+* hold code, cal and half step as logic levels through 1 kohm
 vtrim0 trim0_source 0 {vdd * (code - 2 * floor(code / 2))}
 vtrim1 trim1_source 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
 vtrim2 trim2_source 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}

@@ -89,7 +89,7 @@ while const.setting lt 5
   end
 end
 
-* steps and half step, or say why there are none
+* report the steps and half step, or say why there are none
 if const.unwritten gt 0
   echo "trim: a bisection step at setting $&const.setting left the SR latch unwritten or wrote both sides, no figure"
 else

@@ -2,16 +2,16 @@
 
 .subckt gumtik_adc vdda vddd vss vin vrefh vrefl clk cal trim1_0 trim1_1 trim1_2 trim1_3 trim2_0 trim2_1 trim2_2 trim2_3 trim3_0 trim3_1 trim3_2 trim3_3 trim4_0 trim4_1 trim4_2 trim4_3 trim5_0 trim5_1 trim5_2 trim5_3 trim6_0 trim6_1 trim6_2 trim6_3 trim7_0 trim7_1 trim7_2 trim7_3 trim8_0 trim8_1 trim8_2 trim8_3 trim9_0 trim9_1 trim9_2 trim9_3 trim10_0 trim10_1 trim10_2 trim10_3 trim11_0 trim11_1 trim11_2 trim11_3 trim12_0 trim12_1 trim12_2 trim12_3 trim13_0 trim13_1 trim13_2 trim13_3 trim14_0 trim14_1 trim14_2 trim14_3 trim15_0 trim15_1 trim15_2 trim15_3 d0 d1 d2 d3 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15
 
-* reference ladder
+* divide the references
 xladder vrefh vrefl vss tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 gumtik_ladder
 
-* tail bias
+* bias the tails
 xbias vdda vss vbp gumtik_bias
 
-* phase generator
+* make the phases
 xphase vddd vss clk az hdr_b pd trk ev srl gumtik_phase
 
-* comparators, half-step control tied to cal
+* compare against each tap, half step tied to cal
 xcmp1 vdda vss vin tap1 vbp cal cal az hdr_b pd trk ev trim1_0 trim1_1 trim1_2 trim1_3 outp1 outn1 gumtik_cmp
 xcmp2 vdda vss vin tap2 vbp cal cal az hdr_b pd trk ev trim2_0 trim2_1 trim2_2 trim2_3 outp2 outn2 gumtik_cmp
 xcmp3 vdda vss vin tap3 vbp cal cal az hdr_b pd trk ev trim3_0 trim3_1 trim3_2 trim3_3 outp3 outn3 gumtik_cmp
@@ -28,10 +28,10 @@ xcmp13 vdda vss vin tap13 vbp cal cal az hdr_b pd trk ev trim13_0 trim13_1 trim1
 xcmp14 vdda vss vin tap14 vbp cal cal az hdr_b pd trk ev trim14_0 trim14_1 trim14_2 trim14_3 outp14 outn14 gumtik_cmp
 xcmp15 vdda vss vin tap15 vbp cal cal az hdr_b pd trk ev trim15_0 trim15_1 trim15_2 trim15_3 outp15 outn15 gumtik_cmp
 
-* encoder
+* encode the decisions
 xencoder vddd vss srl outp1 outn1 outp2 outn2 outp3 outn3 outp4 outn4 outp5 outn5 outp6 outn6 outp7 outn7 outp8 outn8 outp9 outn9 outp10 outn10 outp11 outn11 outp12 outn12 outp13 outn13 outp14 outn14 outp15 outn15 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15 d0 d1 d2 d3 gumtik_encoder
 
-* wire loads, estimates
+* load the shared lines, estimates
 * The comparators stand in one column about 250 um long, so each shared line is
 * taken as 250 um of Metal2 at 0.2 fF/um. Replace these with extracted values once
 * the converter is drawn.

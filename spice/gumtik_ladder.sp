@@ -2,7 +2,7 @@
 
 .subckt gumtik_ladder vrefh vrefl vss tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
 
-* segments, 50 ohm each
+* divide in 50 ohm segments
 * 20u x 3.55u gives 50 ohm at res_typ (260 ohm/sq plus heads), wide for matching
 xr1 vrefl tap1 vss rppd w=20u l=3.55u
 xr2 tap1 tap2 vss rppd w=20u l=3.55u
@@ -21,7 +21,7 @@ xr14 tap13 tap14 vss rppd w=20u l=3.55u
 xr15 tap14 tap15 vss rppd w=20u l=3.55u
 xr16 tap15 vrefh vss rppd w=20u l=3.55u
 
-* tap decoupling
+* decouple the taps
 * 55u x 55u cmim, 4.5 pF: a sample window pulls about 2 fC into each tap at once, and
 * the taps must sit within 0.5 mV of rest at the sampling instant
 xc1 tap1 vss cap_cmim w=55u l=55u
