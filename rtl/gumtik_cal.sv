@@ -49,7 +49,7 @@ module gumtik_cal #(
         else          decision <= therm;
     end
 
-    // Search sequence
+    // Step through the search
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             state     <= START;
