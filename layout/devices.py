@@ -63,7 +63,6 @@ DEVICES = [
 DEVICES += [
     ("xtrim.xevb_p", "pmos", 1.2, 0.13, 1, "trim_evb", "ev", "vdda"),
     ("xtrim.xevb_n", "nmos", 0.6, 0.13, 1, "trim_evb", "ev", "vss"),
-    ("xtrim.xevb_load", "pmos", 4, 0.13, 1, "vdda", "trim_evb", "vdda"),
     ("xtrim.xevd_p", "pmos", 1.2, 0.13, 1, "trim_evd", "trim_evb", "vdda"),
     ("xtrim.xevd_n", "nmos", 0.6, 0.13, 1, "trim_evd", "trim_evb", "vss"),
     ("xtrim.xevd_load_p", "pmos", 0.3, 0.13, 1, "vdda", "trim_evd", "vdda"),
@@ -100,15 +99,15 @@ for bit, width in SELECT_W.items():
 
 # Coupling devices on one middle node a side: the output device, the reset, the half
 # unit, bit 3 in four wider fingers, and bits 0 to 2 drawn as binary counts of one unit
-UNIT_W, UNIT_L = 0.3, 0.13
+UNIT_W, UNIT_L = 0.6, 0.13
 STEP_FINGERS = {"0": 1, "1": 2, "2": 4}
 for side in "pn":
     middle = f"mid_{side}"
     DEVICES += [
-        (f"xtrim.xout_{side}", "nmos", 6.6, 0.13, 1, middle, f"out{side}", middle),
+        (f"xtrim.xout_{side}", "nmos", 9.9, 0.13, 1, middle, f"out{side}", middle),
         (f"xtrim.xreset_{side}", "pmos", 0.15, 0.13, 1, middle, "az_b", "vdda"),
-        (f"xtrim.xsteph_{side}", "nmos", 0.15, 0.13, 1, middle, f"step_h{side}", middle),
-        (f"xtrim.xstep3_{side}", "nmos", 2.74, 0.13, 1, middle, f"step_3{side}", middle),
+        (f"xtrim.xsteph_{side}", "nmos", 0.36, 0.13, 1, middle, f"step_h{side}", middle),
+        (f"xtrim.xstep3_{side}", "nmos", 5.06, 0.13, 1, middle, f"step_3{side}", middle),
     ]
     DEVICES += [(f"xtrim.xstep{bit}_{side}", "nmos", UNIT_W * count, UNIT_L, 1, middle, f"step_{bit}{side}", middle)
                 for bit, count in STEP_FINGERS.items()]
@@ -197,7 +196,7 @@ ARRAYS["pmos_latch"].update(sd_order=["xq", "outn", "outp"], gate_order=["outp",
 
 # Devices drawn with more fingers than the schematic gives, to keep rows low
 FOLDS = {"xmuxv": 4, "xmuxt": 4, "xmuxr": 4, "xs1": 2, "xs2": 2, "xe": 4, "xnsn": 4,
-         "xtrim.xevb_load": 2, "xtrim.xout_p": 2, "xtrim.xout_n": 2, "xtrim.xns_n": 4, "xtrim.xstep3_p": 4, "xtrim.xstep3_n": 4, "xtrim.xsel3p_n": 2, "xtrim.xsel3p_p": 2,
+         "xtrim.xout_p": 3, "xtrim.xout_n": 3, "xtrim.xns_n": 4, "xtrim.xstep3_p": 4, "xtrim.xstep3_n": 4, "xtrim.xsel3p_n": 2, "xtrim.xsel3p_p": 2,
          "xtrim.xsel3n_n": 2, "xtrim.xsel3n_p": 2}
 
 
@@ -218,17 +217,17 @@ ROWS = [
     ("pmos", [["xtrim.xinv0_p", "xtrim.xinv1_p"],
               [select("hn", "p"), "xtrim.xoffhn", select("0n", "p"), "xtrim.xoff0n", select("1n", "p"), "xtrim.xoff1n"],
               [select("2n", "p"), "xtrim.xoff2n", select("3n", "p"), "xtrim.xoff3n"], ["xtrim.xreset_n"],
-              ["xtrim.xevb_p", "xtrim.xevb_load", "xtrim.xevd_p", "xtrim.xevd_load_p", "xtrim.xns_p"],
+              ["xtrim.xevb_p", "xtrim.xevd_p", "xtrim.xevd_load_p", "xtrim.xns_p", "xtrim.xazb_p"],
               ["xtrim.xreset_p"], [select("2p", "p"), "xtrim.xoff2p", select("3p", "p"), "xtrim.xoff3p"],
               [select("hp", "p"), "xtrim.xoffhp", select("0p", "p"), "xtrim.xoff0p", select("1p", "p"), "xtrim.xoff1p"],
-              ["xtrim.xinv2_p", "xtrim.xinv3_p"], ["xcalp", "xtrim.xinvh_p"], ["xtrim.xazb_p"]], 4, "top"),
+              ["xtrim.xinv2_p", "xtrim.xinv3_p"], ["xcalp", "xtrim.xinvh_p"]], 4, "top"),
     ("nmos", [["xmuxv"], ["xmuxt"], ["xtrim.xinv0_n", "xtrim.xinv1_n"],
               [select("hn", "n"), select("0n", "n"), select("1n", "n")], [select("2n", "n"), select("3n", "n")],
               ["xtrim.xsteph_n", "steps_n", "xtrim.xstep3_n"],
-              ["xtrim.xevb_n", "xtrim.xevd_n", "xtrim.xevd_load_n", "xtrim.xns_n"],
+              ["xtrim.xevb_n", "xtrim.xevd_n", "xtrim.xevd_load_n", "xtrim.xns_n", "xtrim.xazb_n"],
               ["xtrim.xsteph_p", "steps_p", "xtrim.xstep3_p"],
               [select("2p", "n"), select("3p", "n")], [select("hp", "n"), select("0p", "n"), select("1p", "n")],
-              ["xtrim.xinv2_n", "xtrim.xinv3_n"], ["xcaln", "xtrim.xinvh_n"], ["xtrim.xazb_n"], ["xmuxr"]],
+              ["xtrim.xinv2_n", "xtrim.xinv3_n"], ["xcaln", "xtrim.xinvh_n"], ["xmuxr"]],
      6, "bottom"),
     ("nmos", [["xcb"], ["xtswn1", "xtswn2"], ["xd1", "xd2"], ["xs1", "xz1"],
               ["xtrim.xout_n"], ["latch", "split"], ["xtrim.xout_p"], ["xs2", "xz2"], ["xnsn"], ["xreln"],

@@ -612,8 +612,8 @@ def route(layout):
     # the channel, over tracks that reach both sides alike. Both drops of a middle node
     # take the array's end nearest the axis, clear of the step nodes' drops.
     space(2)
-    net("mid_n", 2, ["xtrim.xout_n", "steps_n", "xtrim.xsteph_n", "xtrim.xstep3_n"], at={"steps_n": -6.5})
-    net("mid_p", 2, ["xtrim.xout_p", "steps_p", "xtrim.xsteph_p", "xtrim.xstep3_p"], share="mid_n", mirror="mid_n", at={"steps_p": 6.5})
+    net("mid_n", 2, ["xtrim.xout_n", "steps_n", "xtrim.xsteph_n", "xtrim.xstep3_n"], at={"steps_n": -7.5})
+    net("mid_p", 2, ["xtrim.xout_p", "steps_p", "xtrim.xsteph_p", "xtrim.xstep3_p"], share="mid_n", mirror="mid_n", at={"steps_p": 7.5})
     space(2)
 
     # ev to the local ns copy on the axis. Its track runs as far right as left, so that it
@@ -655,14 +655,14 @@ def route(layout):
     net("trim3_b", 1, having("trim3_b", (0, 1)))
     for bit in ["3", "2", "1", "0", "h"]:
         control = "half" if bit == "h" else f"trim{bit}"
-        net(f"step_{bit}n", 1, having(f"step_{bit}n", (0, 1)), at={"xtrim.xsteph_n": -12.5} if bit == "h" else None)
+        net(f"step_{bit}n", 1, having(f"step_{bit}n", (0, 1)), at={"xtrim.xsteph_n": -14.5} if bit == "h" else None)
         net(f"step_{bit}p", 1, having(f"step_{bit}p", (0, 1)), share=f"step_{bit}n", mirror=f"step_{bit}n")
         net(control, 1, having(control, (0, 1)))
     for control in ["trim2_b", "trim1_b", "trim0_b", "half_b"]:
         net(control, 1, having(control, (0, 1)))
 
-    net("mid_n", 1, ["steps_n", "xtrim.xsteph_n", "xtrim.xstep3_n", "xtrim.xreset_n"], at={"steps_n": -6.5})
-    net("mid_p", 1, ["steps_p", "xtrim.xsteph_p", "xtrim.xstep3_p", "xtrim.xreset_p"], share="mid_n", mirror="mid_n", at={"steps_p": 6.5})
+    net("mid_n", 1, ["steps_n", "xtrim.xsteph_n", "xtrim.xstep3_n", "xtrim.xreset_n"], at={"steps_n": -7.5})
+    net("mid_p", 1, ["steps_p", "xtrim.xsteph_p", "xtrim.xstep3_p", "xtrim.xreset_p"], share="mid_n", mirror="mid_n", at={"steps_p": 7.5})
 
     # Core nets in the channel over the latch row. Each output runs straight from the NMOS
     # latch to the input pair, and its track only reaches its output device. outp and outn

@@ -6,10 +6,11 @@
 * The step nodes must fall with the comparator's ns, when the NMOS pair starts to
 * regenerate. A step taken 0.15 ns earlier or later changed the trim step by 2 to 4
 * times between corners, so this chain repeats the comparator's own. It is sized for the
-* drawn loads, because ns_copy carries 33 fF of wiring and the five selected step nodes.
+* drawn loads, because ns_copy carries 36 fF of wiring and the five selected step nodes.
+* evb needs no load gate beside its 10 fF of wiring, and with one ns_copy fell 37 ps after
+* ns at tt instead of 16 ps.
 xevb_p evb ev vdda vdda sg13_lv_pmos w=1.2u l=0.13u       ; as the comparator's evaluate driver
 xevb_n evb ev vss vss sg13_lv_nmos w=0.6u l=0.13u
-xevb_load vdda evb vdda vdda sg13_lv_pmos w=4u l=0.13u    ; gate of the evaluate switch
 xevd_p evd evb vdda vdda sg13_lv_pmos w=1.2u l=0.13u      ; drives the 8u pull-down, evd within 16 ps of the comparator's
 xevd_n evd evb vss vss sg13_lv_nmos w=0.6u l=0.13u
 xevd_load_p vdda evd vdda vdda sg13_lv_pmos w=0.3u l=0.13u ; gates of the PMOS latch release
@@ -81,28 +82,28 @@ xoffhn step_hn half vdda vdda sg13_lv_pmos w=0.15u l=0.13u
 * high and falls by at most 0.6 V (code 15, slow_cold), which with the body effect leaves every
 * channel here uninverted. Each bit's share of the step is its own overlap against the
 * fixed total of mid_p, and the charge into outp is linear in code within 2.5%.
-* Bits 1 and 2 are drawn as 2 and 4 fingers of 0.3 um and bit 3 as 4 fingers of 0.605 um,
+* Bits 1 and 2 are drawn as 2 and 4 fingers of 0.6 um and bit 3 as 4 fingers of 1.265 um,
 * but the netlist keeps ng=1. The model's ng lowers the overlap a finger (1.66, 2.98 and
 * 5.63 times one finger at ng=2, 4 and 8), while the extraction gives one device a finger,
 * and with ng the step from code 7 to 8 came out at -0.13 mV. Junction areas are given for
 * the drawn fingers. In the drawing the wiring from step_2 and step_3 to the middle node
-* adds about 0.5 fF each, 1.5 units, against 0.05 to 0.09 fF for bits 0 and 1. Bit 3 is
-* therefore drawn 14% over eight units, so the step from 7 to 8 keeps up with the mean step.
-xout_p mid_p outp mid_p vss sg13_lv_nmos w=6.6u l=0.13u            ; sets the step, 0.95 to 1.69 mV over corners and taps, extracted
+* adds about 0.5 fF each, 0.7 units, against 0.05 to 0.09 fF for bits 0 and 1. Bit 3 is
+* therefore drawn 5% over eight units, so the step from 7 to 8 keeps up with the mean step.
+xout_p mid_p outp mid_p vss sg13_lv_nmos w=9.9u l=0.13u            ; with the unit, sets the step near 1.85 mV at tt, extracted
 xreset_p mid_p az_b vdda vdda sg13_lv_pmos w=0.15u l=0.13u       ; minimum, within 2 mV of vdda when az falls at slow_cold
-xstep0_p mid_p step_0p mid_p vss sg13_lv_nmos w=0.3u l=0.13u     ; unit, 0.34 fF of overlap
-xstep1_p mid_p step_1p mid_p vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.114p ps=2.56u pd=1.36u
-xstep2_p mid_p step_2p mid_p vss sg13_lv_nmos w=1.2u l=0.13u as=0.318p ad=0.228p ps=3.92u pd=2.72u
-xstep3_p mid_p step_3p mid_p vss sg13_lv_nmos w=2.74u l=0.13u as=0.726p ad=0.521p ps=6.23u pd=4.26u
-xsteph_p mid_p step_hp mid_p vss sg13_lv_nmos w=0.15u l=0.13u    ; half unit
+xstep0_p mid_p step_0p mid_p vss sg13_lv_nmos w=0.6u l=0.13u     ; unit, 0.68 fF of overlap
+xstep1_p mid_p step_1p mid_p vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.228p ps=3.76u pd=1.96u
+xstep2_p mid_p step_2p mid_p vss sg13_lv_nmos w=2.4u l=0.13u as=0.636p ad=0.456p ps=5.88u pd=3.92u
+xstep3_p mid_p step_3p mid_p vss sg13_lv_nmos w=5.06u l=0.13u as=1.341p ad=0.961p ps=9.71u pd=6.58u
+xsteph_p mid_p step_hp mid_p vss sg13_lv_nmos w=0.36u l=0.13u    ; half unit
 
 * outn coupling
-xout_n mid_n outn mid_n vss sg13_lv_nmos w=6.6u l=0.13u
+xout_n mid_n outn mid_n vss sg13_lv_nmos w=9.9u l=0.13u
 xreset_n mid_n az_b vdda vdda sg13_lv_pmos w=0.15u l=0.13u
-xstep0_n mid_n step_0n mid_n vss sg13_lv_nmos w=0.3u l=0.13u
-xstep1_n mid_n step_1n mid_n vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.114p ps=2.56u pd=1.36u
-xstep2_n mid_n step_2n mid_n vss sg13_lv_nmos w=1.2u l=0.13u as=0.318p ad=0.228p ps=3.92u pd=2.72u
-xstep3_n mid_n step_3n mid_n vss sg13_lv_nmos w=2.74u l=0.13u as=0.726p ad=0.521p ps=6.23u pd=4.26u
-xsteph_n mid_n step_hn mid_n vss sg13_lv_nmos w=0.15u l=0.13u
+xstep0_n mid_n step_0n mid_n vss sg13_lv_nmos w=0.6u l=0.13u
+xstep1_n mid_n step_1n mid_n vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.228p ps=3.76u pd=1.96u
+xstep2_n mid_n step_2n mid_n vss sg13_lv_nmos w=2.4u l=0.13u as=0.636p ad=0.456p ps=5.88u pd=3.92u
+xstep3_n mid_n step_3n mid_n vss sg13_lv_nmos w=5.06u l=0.13u as=1.341p ad=0.961p ps=9.71u pd=6.58u
+xsteph_n mid_n step_hn mid_n vss sg13_lv_nmos w=0.36u l=0.13u
 
 .ends gumtik_trim
