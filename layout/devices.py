@@ -212,7 +212,8 @@ def select(group, kind):
 # Each output device stands beside the core on its own output's side. Its middle node
 # drops to the step array under it, and that array's gates face the selects and resets
 # in the two lower rows, so no step node comes near the outputs. The local ns copy sits
-# on the axis between the two step arrays.
+# on the axis between the two step arrays, with the middle-node reset inverter, so that
+# az_b reaches both resets on a short track.
 ROWS = [
     ("pmos", [["xtrim.xinv0_p", "xtrim.xinv1_p"],
               [select("hn", "p"), "xtrim.xoffhn", select("0n", "p"), "xtrim.xoff0n", select("1n", "p"), "xtrim.xoff1n"],
