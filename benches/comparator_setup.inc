@@ -48,8 +48,6 @@ vother_input other_input 0 {vcm}
 xother_trk other_input trk other_input vss sg13_lv_nmos w=112u l=0.5u ng=28
 xother_evb_p other_evb ev vdda vdda sg13_lv_pmos w=16.8u l=0.13u ng=14
 xother_evb_n other_evb ev vss vss sg13_lv_nmos w=8.4u l=0.13u ng=14
-xother_tsw_p other_tsw ev vdda vdda sg13_lv_pmos w=4.2u l=0.13u ng=14
-xother_tsw_n other_tsw ev vss vss sg13_lv_nmos w=16.8u l=0.13u ng=14
 
 * the other 14 trim arrays on ev and az, their ns copy and reset inverters
 xother_trim_ev_p other_trim_evb ev vdda vdda sg13_lv_pmos w=16.8u l=0.13u ng=14
@@ -58,10 +56,10 @@ xother_trim_az_p other_trim_azb az vdda vdda sg13_lv_pmos w=4.2u l=0.13u ng=14
 xother_trim_az_n other_trim_azb az vss vss sg13_lv_nmos w=2.1u l=0.13u ng=14
 
 * the other 14 tails on vbp, switched into a resistive stand-in for their pairs
-xother_tail other_t vbp vdda vdda sg13_lv_pmos w=896u l=0.25u ng=448
+xother_tail other_t vbp vdda vdda sg13_lv_pmos w=940.8u l=0.35u ng=336
 xother_boost vss other_t vss vss sg13_lv_nmos w=28u l=2u ng=14
-xother_switch other_x other_tsw other_t vdda sg13_lv_pmos w=112u l=0.13u ng=28
-xother_pair other_x vss vss rppd w=28u l=22u
+xother_switch other_x other_evb other_t vdda sg13_lv_pmos w=112u l=0.13u ng=28
+xother_pair other_x vss vss rppd w=21u l=22u
 xother_reset other_x pd vss vss sg13_lv_nmos w=14u l=0.13u ng=28
 
 * the other 14 latches on srl

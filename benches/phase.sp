@@ -21,8 +21,6 @@ vcomparators_input comparators_input 0 0.26
 xcomparators_trk comparators_input trk_far comparators_input vss sg13_lv_nmos w=120u l=0.5u ng=30
 xcomparators_evb_p comparators_evb ev_far vddd vddd sg13_lv_pmos w=18u l=0.13u ng=15
 xcomparators_evb_n comparators_evb ev_far vss vss sg13_lv_nmos w=9u l=0.13u ng=15
-xcomparators_tsw_p comparators_tsw ev_far vddd vddd sg13_lv_pmos w=4.5u l=0.13u ng=15
-xcomparators_tsw_n comparators_tsw ev_far vss vss sg13_lv_nmos w=18u l=0.13u ng=15
 
 * the 15 trim arrays on ev and az, their ns copy and reset inverters
 xtrims_ev_p trims_evb ev_far vddd vddd sg13_lv_pmos w=18u l=0.13u ng=15

@@ -25,16 +25,17 @@ DEVICES = [
     ("xd1", "nmos", 0.5, 0.13, 1, "x", "pd", "vss"),
     ("xd2", "nmos", 0.5, 0.13, 1, "x", "pd", "vss"),
 
-    # tail, boost capacitor, evaluate switch
-    ("xmt", "pmos", 64, 0.25, 32, "t", "vbp", "vdda"),
+    # tail, boost capacitor, cut and evaluate switches
+    ("xmt", "pmos", 67.2, 0.35, 24, "t", "vbp", "vdda"),
     ("xcb", "nmos", 2, 2, 1, "vss", "t", "vss"),
-    ("xe", "pmos", 8, 0.13, 1, "x", "tsw", "t"),
+    ("xcut", "pmos", 8, 0.13, 1, "tc", "cut", "t"),
+    ("xe", "pmos", 8, 0.13, 1, "x", "evb", "tc"),
 
     # evaluate drivers
     ("xevbp", "pmos", 1.2, 0.13, 1, "evb", "ev", "vdda"),
     ("xevbn", "nmos", 0.6, 0.13, 1, "evb", "ev", "vss"),
-    ("xevdp", "pmos", 0.6, 0.13, 1, "evd", "evb", "vdda"),
-    ("xevdn", "nmos", 0.3, 0.13, 1, "evd", "evb", "vss"),
+    ("xevdp", "pmos", 1.2, 0.13, 1, "evd", "evb", "vdda"),
+    ("xevdn", "nmos", 0.6, 0.13, 1, "evd", "evb", "vss"),
     ("xnsp", "pmos", 0.5, 0.13, 1, "ns", "evd", "vdda"),
     ("xnsn", "nmos", 8, 0.13, 1, "ns", "evd", "vss"),
 
@@ -49,14 +50,12 @@ DEVICES = [
     ("xmn1", "nmos", 6, 0.5, 2, "outn", "outp", "ns"),
     ("xmn2", "nmos", 6, 0.5, 2, "outp", "outn", "ns"),
 
-    # split detector and evaluate switch drive
+    # split detector and cut drive
     ("xsplp", "pmos", 0.3, 0.13, 1, "split_b", "evd", "vdda"),
     ("xspl1", "nmos", 0.15, 0.26, 1, "split_b", "outp", "outn"),
     ("xspl2", "nmos", 0.15, 0.26, 1, "split_b", "outn", "outp"),
-    ("xtswp1", "pmos", 0.3, 0.13, 1, "tsw", "ev", "vdda"),
-    ("xtswp2", "pmos", 0.3, 0.13, 1, "tsw", "split_b", "vdda"),
-    ("xtswn1", "nmos", 1.2, 0.13, 1, "tsw", "ev", "tswm"),
-    ("xtswn2", "nmos", 1.2, 0.13, 1, "tswm", "split_b", "vss"),
+    ("xcutp", "pmos", 0.3, 0.13, 1, "cut", "split_b", "vdda"),
+    ("xcutn", "nmos", 0.15, 0.13, 1, "cut", "split_b", "vss"),
 ]
 
 # Trim, local copy of ns and the middle node reset
@@ -195,7 +194,7 @@ ARRAYS["split"].update(sd_order=["outn", "outp", None, "split_b"])
 ARRAYS["pmos_latch"].update(sd_order=["xq", "outn", "outp"], gate_order=["outp", "outn", None])
 
 # Devices drawn with more fingers than the schematic gives, to keep rows low
-FOLDS = {"xmuxv": 4, "xmuxt": 4, "xmuxr": 4, "xs1": 2, "xs2": 2, "xe": 4, "xnsn": 4,
+FOLDS = {"xmuxv": 4, "xmuxt": 4, "xmuxr": 4, "xs1": 2, "xs2": 2, "xe": 4, "xcut": 4, "xnsn": 4,
          "xtrim.xout_p": 3, "xtrim.xout_n": 3, "xtrim.xns_n": 4, "xtrim.xstep3_p": 4, "xtrim.xstep3_n": 4, "xtrim.xsel3p_n": 2, "xtrim.xsel3p_p": 2,
          "xtrim.xsel3n_n": 2, "xtrim.xsel3n_p": 2}
 
@@ -230,10 +229,10 @@ ROWS = [
               [select("2p", "n"), select("3p", "n")], [select("hp", "n"), select("0p", "n"), select("1p", "n")],
               ["xtrim.xinv2_n", "xtrim.xinv3_n"], ["xcaln", "xtrim.xinvh_n"], ["xmuxr"]],
      6, "bottom"),
-    ("nmos", [["xcb"], ["xtswn1", "xtswn2"], ["xd1", "xd2"], ["xs1", "xz1"],
+    ("nmos", [["xcb"], ["xcutn"], ["xd1", "xd2"], ["xs1", "xz1"],
               ["xtrim.xout_n"], ["latch", "split"], ["xtrim.xout_p"], ["xs2", "xz2"], ["xnsn"], ["xreln"],
               ["xevbn", "xevdn"]], 5, "top"),
-    ("pmos", [["xmt"], ["xtswp1", "xtswp2"], ["xe"], ["xh1", "xh2"],
+    ("pmos", [["xmt"], ["xcutp"], ["xcut", "xe"], ["xh1", "xh2"],
               ["pmos_latch", "pair_low", "pair_high"],
               ["xqs"], ["xrelp", "xnsp", "xsplp"], ["xevbp", "xevdp"]], 4, "bottom"),
 ]

@@ -674,7 +674,7 @@ def route(layout):
 
     # split_b falls only after the decision, but it drops on both sides onto the lowest
     # track, which runs as far right as left, so that it meets both outputs alike.
-    net("split_b", 3, ["split", "xsplp", "xtswp2", "xtswn2"], at={"split": (-2.0, 2.0)}, balance=True)
+    net("split_b", 3, ["split", "xsplp", "xcutp", "xcutn"], at={"split": (-2.0, 2.0)}, balance=True)
     space(3)
     net("g1", 3, ["xs1", "xz1"] + pair, at={"pair_low": -2.0})
     net("g2", 3, ["xs2", "xz2"] + pair, at={"pair_low": 2.0}, share="g1", mirror="g1")
@@ -687,11 +687,11 @@ def route(layout):
     net("ns", 3, ["latch", "xnsn", "xnsp"], at={"latch": 0.0}, balance=True)
     space(3)
     space(3)
-    net("t", 3, ["xcb", "xe", "xmt"])
+    net("t", 3, ["xcb", "xcut", "xmt"])
 
-    # Evaluate switch drive, beside t and away from evd, which moves the other way
-    net("tsw", 3, ["xe", "xtswp1", "xtswp2", "xtswn1"])
-    net("tswm", 3, ["xtswn1", "xtswn2"])
+    # Cut switch, its drive and its node to the evaluate switch, beside t
+    net("tc", 3, ["xcut", "xe"])
+    net("cut", 3, ["xcut", "xcutp", "xcutn"])
 
     # PMOS latch source and release. xreln discharges rel_b weakly, so its three devices
     # are placed together to keep the wire short.
@@ -699,8 +699,8 @@ def route(layout):
     net("rel_b", 3, ["xrelp", "xreln", "xqs"], share="t")
 
     # Evaluate drivers, beside the devices on evd
-    net("ev", 3, ["xevbn", "xevbp", "xtswp1", "xtswn1"])
-    net("evb", 3, ["xevbn", "xevdn", "xevbp", "xevdp"])
+    net("ev", 3, ["xevbn", "xevbp"])
+    net("evb", 3, ["xevbn", "xevdn", "xevbp", "xevdp", "xe"])
     net("evd", 3, ["xevdn", "xnsn", "xevdp", "xnsp", "xrelp", "xreln", "xsplp"])
 
     # Put x near the channel's upper edge, nearest most of its devices, with empty tracks

@@ -31,35 +31,37 @@ xh2 x hdr_b vdda vdda sg13_lv_pmos w=1u l=0.13u
 xd1 x pd vss vss sg13_lv_nmos w=0.5u l=0.13u
 xd2 x pd vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* tail and evaluate switch
-* The tail is four times the first one and is cut once the outputs have split, so it
-* draws its current only through the decision. At 0.40 V it works in triode, where the
-* current follows W/L, so a short channel keeps its gate area and the load on vbp low.
-xmt t vbp vdda vdda sg13_lv_pmos w=64u l=0.25u ng=32    ; W/L 16 times the bias leg
+* tail, cut and evaluate switches
+* The tail carries three times the first one's current and is cut once the outputs have
+* split, so it flows only through the decision. At the 0.40 V tap it works in triode,
+* where the current follows W/L, so a shorter channel keeps the gate load on vbp near
+* the first one's. A larger tail raises the offset at fast_hot.
+xmt t vbp vdda vdda sg13_lv_pmos w=67.2u l=0.35u ng=24  ; W/L 12 times the bias leg, 130 uA at slow_cold, 0.12 V
 * The tail node rests at vdda between evaluations. This capacitor shares its charge with
 * x when the switch closes, so the pair conducts within 0.1 ns instead of 0.5 ns.
 xcb vss t vss vss sg13_lv_nmos w=2u l=2u               ; 40 fF
-xe x tsw t vdda sg13_lv_pmos w=8u l=0.13u              ; 30 mV at the 0.40 V tap, slow_cold
+xcut tc cut t vdda sg13_lv_pmos w=8u l=0.13u            ; 24 mV at the 0.40 V tap, slow_cold
+xe x evb tc vdda sg13_lv_pmos w=8u l=0.13u
 
 * evaluate drivers
-xevbp evb ev vdda vdda sg13_lv_pmos w=1.2u l=0.13u     ; ns falls about 0.1 ns after x rises, slow_cold
+xevbp evb ev vdda vdda sg13_lv_pmos w=1.2u l=0.13u
 xevbn evb ev vss vss sg13_lv_nmos w=0.6u l=0.13u
 * The NMOS pair is released as soon as the tail has lifted x, so it draws its
 * cancelling current while the outputs still sit at their stored levels. A later
 * release left more of the PMOS threshold mismatch uncancelled.
-xevdp evd evb vdda vdda sg13_lv_pmos w=0.6u l=0.13u
-xevdn evd evb vss vss sg13_lv_nmos w=0.3u l=0.13u
+xevdp evd evb vdda vdda sg13_lv_pmos w=1.2u l=0.13u     ; ns falls 0.09 ns after x, slow_cold
+xevdn evd evb vss vss sg13_lv_nmos w=0.6u l=0.13u
 xnsp ns evd vdda vdda sg13_lv_pmos w=0.5u l=0.13u
-xnsn ns evd vss vss sg13_lv_nmos w=8u l=0.13u          ; 35 mV at 390 uA at fast_hot, where 2u left the loser at 0.46 V
+xnsn ns evd vss vss sg13_lv_nmos w=8u l=0.13u          ; under 30 mV at 300 uA, fast_hot, where 2u left the loser at 0.46 V
 * The PMOS latch is released from the same edge through a slow pull-down, so its
 * switch closes after ns has fallen and the NMOS pair has begun to split the outputs.
 xrelp rel_b evd vdda vdda sg13_lv_pmos w=0.3u l=0.13u
-xreln rel_b evd vss vss sg13_lv_nmos w=0.3u l=0.5u    ; falls about 0.1 ns after ns, slow_cold
+xreln rel_b evd vss vss sg13_lv_nmos w=0.3u l=0.5u    ; falls 0.09 ns after ns, slow_cold
 
 * cross-coupled NMOS pair
 * This pair, not the input pair, sets most of the offset. With it at 4u/0.5u, a larger
 * input pair (16u/0.2u) or a smaller one (4u/0.4u) raised the offset instead of lowering it.
-xmn1 outn outp ns vss sg13_lv_nmos w=6u l=0.5u ng=2    ; 3 um2 for 3.2 mV dVt sigma, 12u/0.25u raised the offset sigma by 0.4 mV
+xmn1 outn outp ns vss sg13_lv_nmos w=6u l=0.5u ng=2    ; 3 um2 for 3.2 mV dVt sigma, 12u/0.25u raised the sigma by 0.4 mV
 xmn2 outp outn ns vss sg13_lv_nmos w=6u l=0.5u ng=2
 
 * cross-coupled PMOS pair
@@ -70,18 +72,14 @@ xmq2 outp outn xq vdda sg13_lv_pmos w=2u l=0.13u
 xqs xq rel_b x vdda sg13_lv_pmos w=2u l=0.13u          ; release switch, open through sensing
 
 * split detector
-* split_b falls once either output exceeds the other by an NMOS threshold, after the SR
-* latch has begun to write, and it then opens the evaluate switch. The winner and the
-* loser hold their levels on their own capacitance until ev falls.
+* split_b falls once either output exceeds the other by an NMOS threshold, a little after
+* the SR latch has written, and cut then opens the tail. The outputs keep their levels on
+* their own capacitance until ev falls.
 xsplp split_b evd vdda vdda sg13_lv_pmos w=0.3u l=0.13u    ; recharged while ev is low
-xspl1 split_b outp outn vss sg13_lv_nmos w=0.15u l=0.26u   ; slow on purpose, cuts 0.2 to 0.4 ns after q
+xspl1 split_b outp outn vss sg13_lv_nmos w=0.15u l=0.26u   ; slow on purpose, cuts 0.05 to 0.17 ns after q
 xspl2 split_b outn outp vss sg13_lv_nmos w=0.15u l=0.26u
-
-* evaluate switch drive, tsw = nand(ev, split_b)
-xtswp1 tsw ev vdda vdda sg13_lv_pmos w=0.3u l=0.13u        ; turn-off edges only
-xtswp2 tsw split_b vdda vdda sg13_lv_pmos w=0.3u l=0.13u
-xtswn1 tsw ev tswm vss sg13_lv_nmos w=1.2u l=0.13u         ; x reaches vdda/2 0.19 ns after ev, slow_cold
-xtswn2 tswm split_b vss vss sg13_lv_nmos w=1.2u l=0.13u
+xcutp cut split_b vdda vdda sg13_lv_pmos w=0.3u l=0.13u
+xcutn cut split_b vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * trim
 xtrim vdda vss outp outn half trim0 trim1 trim2 trim3 ev az gumtik_trim
