@@ -45,7 +45,7 @@ xother_az vss az vss vss sg13_lv_nmos w=8.4u l=0.13u ng=28
 xother_pd vss pd vss vss sg13_lv_nmos w=14u l=0.13u ng=28
 xother_hdr vdda hdr_b vdda vdda sg13_lv_pmos w=28u l=0.13u ng=28
 vother_input other_input 0 {vcm}
-xother_trk other_input trk other_input vss sg13_lv_nmos w=112u l=0.5u ng=28
+xother_trk other_input trk other_input vss sg13_lv_nmos w=56u l=0.13u ng=28
 xother_evb_p other_evb ev vdda vdda sg13_lv_pmos w=16.8u l=0.13u ng=14
 xother_evb_n other_evb ev vss vss sg13_lv_nmos w=8.4u l=0.13u ng=14
 

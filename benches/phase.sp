@@ -18,7 +18,7 @@ xcomparators_az vss az_far vss vss sg13_lv_nmos w=9u l=0.13u ng=30
 xcomparators_pd vss pd_far vss vss sg13_lv_nmos w=15u l=0.13u ng=30
 xcomparators_hdr vddd hdr_b_far vddd vddd sg13_lv_pmos w=30u l=0.13u ng=30
 vcomparators_input comparators_input 0 0.26
-xcomparators_trk comparators_input trk_far comparators_input vss sg13_lv_nmos w=120u l=0.5u ng=30
+xcomparators_trk comparators_input trk_far comparators_input vss sg13_lv_nmos w=60u l=0.13u ng=30
 xcomparators_evb_p comparators_evb ev_far vddd vddd sg13_lv_pmos w=18u l=0.13u ng=15
 xcomparators_evb_n comparators_evb ev_far vss vss sg13_lv_nmos w=9u l=0.13u ng=15
 

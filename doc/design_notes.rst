@@ -275,28 +275,83 @@ Power on the extracted comparator, not met
    The typical ramp on the drawn comparator (``signoff sim`` of the ramp bench on the tree
    of commit a4bfa06, extracted, fingers merged) gave 1.57 mW, with 0.98 mA on vdda and
    0.32 mA on vddd, against 0.83 mW for the same core on the schematic with the first-cut
-   trim and 1.30 mW for the earlier drawing with the earlier core. The drawing carries
-   444 fF of wiring a comparator, and much of it is on lines that swing every cycle (ns_copy
-   33 fF, t 20 fF, each step node 8 to 12 fF, the trim's ev chain), which at 100 MHz and
-   1.2 V costs about 14 uW a comparator for each 100 fF. No attempt at this limit has been
-   made on the drawing yet.
+   trim. A scratch proxy, the decision bench's run deck moved to tt with the input fixed
+   20 mV from the tap and the comparator's vdda current averaged over whole cycles, gave
+   68.2 uA for that drawing. Of about 670 fC a cycle, the trim took 214 fC (its PMOS moved
+   to a separate supply in a second copy of the deck), and the wiring of all the
+   comparator's nets about 38 uA's worth, as wiring times rise a cycle at 100 MHz.
+   The costliest nets are the trim's ns copy (34 fF, 4.2 uA), x (15 fF, 2.5 uA), ev, evb,
+   the outputs, evd, ns and split_b (1.2 to 2.4 uA each), and each selected step node
+   (about 1.2 uA).
 
-Offset sigma on the extracted comparator, not met
-   The first whole run on the drawn comparator with this core gave, at 0.12 V, 5.66 mV at
-   fast_hot (17 samples before the run was stopped), 4.08 mV at tt and 3.56 mV at slow_cold
-   (30 samples), and 1.88 to 2.39 mV at 0.40 V (offset bench, extracted). After the trim's
-   coupling was widened for the drawing, the CI run on the tree of commit a650da4 gave 5.40,
-   5.30 and 6.82 mV at 0.12 V (tt, slow_cold, fast_hot), 4.05 mV at fast_hot 0.40 V and 2.62
-   to 2.76 mV at 0.40 V elsewhere (30 samples, extracted). The same core on the schematic
-   gave 4.15 mV at fast_hot, 0.12 V (16 samples), against 3.09 mV for the earlier core on the
-   same seeds, so the core raised it first and the drawing with its wider trim coupling
-   raised it further. Attempt one: a bias leg of 8/0.25 um, half the tail current, gave
-   5.27 mV at fast_hot, 0.12 V (16 samples, extracted) and 3.72 mV at tt, 0.12 V, with the
-   decision at 1.51 / 1.55 ns, so the tail current alone does not explain it; that change
-   was not kept. The gate error at ev on the extracted comparator is 2.4 to 2.9 mV at
-   fast_hot and slow_cold against the 0.5 mV the architecture allows. At slow_cold it comes
-   from ev's own edge and tsw's fall (see Waveforms at slow_cold on the drawn comparator).
-   Two more attempts are still to be made.
+   Attempt one, the core with its own cut switch (see Cut switch in series with the
+   evaluate switch): 65.3 uA on the proxy, 4% lower. Attempt two, the trim's copy chain
+   without its 4 um evb load and the middle-node reset inverter moved onto the axis
+   (10.7 fF on az_b against 15.2 fF): the trim's share fell from 214 to 205 fC a cycle.
+   Attempt three, the input switches at 2/0.13 um in place of 4/0.5 um on trk (see Input
+   switches on trk): the phase bench's power at tt fell from 245 to 192 uW (schematic).
+   RAMP_POWER
+   The remaining excess sits in the drawing's wiring and in the pre-charge itself, which
+   charges x and both outputs from vss to vdda every cycle. A compact redraw of the trim's
+   step arrays and ns copy and a shorter evb route are the levers left; neither was tried.
+
+Offset sigma on the extracted comparator
+   The first whole run on the drawn comparator with the core of Tail cut once the outputs
+   split gave 5.40, 5.30 and 6.82 mV at 0.12 V (tt, slow_cold, fast_hot; CI run on the
+   tree of commit a650da4, 30 samples, extracted), against 4.15 mV at fast_hot on the
+   schematic (16 samples). Deleting every wiring capacitor from that extraction took the
+   fast_hot, 0.12 V sigma from 5.49 to 4.38 mV (8 samples, same draws, plain ngspice on the
+   run decks) and halved the gate error at ev, from 2.4 to 2.7 mV to 1.2 to 1.4 mV. That
+   core, whose tail was four times the first one's and whose evaluate switch was driven by
+   a NAND of ev, was sensitive to the drawn loads.
+
+   Attempt one, a bias leg of 8/0.25 um (half the tail current): 5.27 mV at fast_hot, 0.12 V
+   (16 samples, extracted), 3.72 mV at tt, decision 1.51 / 1.55 ns. Not kept. Attempt two,
+   the core of Cut switch in series with the evaluate switch, drawn: 3.75 mV at fast_hot,
+   0.12 V (3.69 mV on 32 samples) and 2.64 mV at tt, 0.12 V (16 samples, extracted),
+   against 3.68 mV for the same core on the schematic. Kept. On that core, deleting only the
+   outputs' wiring, x's or the gates' moved the sigma between 3.21 and 3.65 mV against
+   3.23 mV (8 samples), within sampling, so the output capacitance is not the cause.
+   Attempt three, the NMOS release moved: with the evd inverter at 0.6/0.3 um (later) the
+   sigma was 5.74 mV, at 2.4/1.2 um (earlier) 4.66 mV (fast_hot, 0.12 V, 16 samples each),
+   so the present 1.2/0.6 um sits near a sharp optimum; neither was kept. A release that
+   follows the rise of x was not tried. A larger NMOS latch (8/0.5 um) gave 3.25 mV but
+   1.81 ns at slow_cold, 0.40 V, and was not kept either. With the trim resized and the
+   input switches shortened, the drawn comparator gave 3.19 mV at fast_hot, 0.12 V
+   (16 samples). OFFSET_CI
+
+Sample draws follow the extracted device order
+   Magic orders the extracted devices by geometry, and the mismatch draws follow the device
+   order of the netlist. Resizing one device moved it from position 38 to 77 in the
+   extraction, so every later device drew anew under the same seed. Two drawn variants can
+   therefore not be compared sample by sample, and a 16-sample sigma carries about 18%
+   of sampling uncertainty. The same core with a faster cut inverter gave 4.29 mV (16) and
+   4.36 mV (32) against 3.75 and 3.69 mV. The cut acts after the decision, so this is most
+   likely sampling, but it was not resolved, and the measured design was kept.
+
+Cut switch in series with the evaluate switch
+   With the evaluate switch's gate driven by the NAND of ev and split_b, ev's edge reached
+   the gates through x at fast_hot (0.53 to 0.87 mV of gate error at ev, schematic). The
+   evaluate switch is back on evb, and a second 8 um switch in series, driven by an inverter
+   of split_b, cuts the tail. The tail is three times the first one's current at 0.35 um
+   (67.2 um, W/L twelve times the bias leg), because the sigma at fast_hot followed the
+   tail current (2.09, 2.25, 2.59 and 2.92 mV for one to four times, 8 samples), and the
+   evd inverter is doubled so that ns falls 0.09 ns after x at slow_cold. At the 0.40 V tap
+   the series switch and the smaller tail share about 80 mV of headroom at slow_cold, so
+   the decision there went from 1.53 to 1.75 ns (extracted). The evb route now crosses the
+   core to reach the switch (12.3 fF against 5.6 fF), and ev lost the NAND's branch
+   (19.8 fF against 27.5 fF).
+
+Input switches on trk
+   The input switches were 4/0.5 um, 2 um2 of gate a side on trk, which every comparator
+   charges each cycle from the phase generator. At 2/0.13 um, the same on-resistance at a
+   seventh of the gate area, the phase bench at tt gave 192 against 245 uW (schematic, with
+   its 15 comparator stand-ins resized alike). On the schematic at fast_hot, 0.12 V the
+   sigma over the same 15 samples was 3.31 against 3.28 mV and every sample sat 2.0 to
+   2.75 mV lower, nearer the tap. The gates sit 1.3 to 1.6 mV from their sources at ev,
+   against 0.8 to 1.2 mV with the larger switches, on both sides alike, because less
+   channel charge holds them against the kick from x. On the drawn comparator the decision
+   at slow_cold, 0.40 V went from 1.75 to 1.79 ns together with the trim's wider coupling.
 
 Trim by a step at the NMOS release
 ----------------------------------
@@ -442,7 +497,29 @@ Trim step on the extracted comparator
    0.95 to 1.48 mV, met at slow_cold and tt 0.12 V only, with half steps of 0.22 to 0.56.
    The spread over the nine points is about 1.55, so a coupling about 1.4 times larger
    (or a lighter middle node) and bit 3's wiring moved off the middle node are the next
-   steps; neither was run.
+   steps.
+
+   Widening the coupling device from 6.6 to 9.9 um raised the steps by only 3 to 18%
+   (slow_cold 0.12 V 1.51 mV, fast_hot 0.40 V 1.35 mV, trim bench, extracted), because it
+   already dominated the middle node. Widening the step devices was the stronger lever: a
+   0.45 um unit gave 20% more and a 0.6 um unit a further 22 to 29%. With the wider step
+   devices ns_copy fell 37 to 40 ps after ns, until the copy chain's 4 um evb load was
+   removed (16 ps at tt, 9 ps at slow_cold), since the drawn wiring now does its work. With
+   a 0.6 um unit, bit 3 at 5.06 um and the half unit at 0.36 um, every step row was met at
+   the nine points on the earlier core (1.49 to 2.23 mV, 7-to-8 steps 1.63 to 2.56 mV, half
+   steps 0.30 to 0.69). Each selected step node still carries about 10 fF of wiring, so the
+   small selects of bit 0 and the half unit step late at slow_cold; wider selects moved the
+   half step out of its window at tt (0.72) and were not kept.
+
+   On the core with its own cut switch the same array gave mean steps of 2.09 to 2.90 mV,
+   over 2.6 mV at three points, with half steps up to 0.77. The 7-to-8 step trailed the
+   mean by up to 26% at fast_hot, because bit 3 came out about 0.2 units short against
+   bits 0 to 2. The unit went to 0.45 um (steps 1.93 to 2.55 mV, half steps still up to
+   0.78), then to 0.44 um with bit 3 at 3.86 um, 10% over eight units, and the half unit at
+   0.26 um. The nine points then gave mean steps of 1.91 to 2.55 mV, 7-to-8 steps of 1.69
+   to 2.38 mV and half steps of 0.39 to 0.64 (trim bench, extracted, run in a scratch
+   output folder on the tree that became commit NEXT), every row met. The largest step,
+   at tt, 0.40 V, is 0.05 mV under 2.6 mV.
 
 Converter thresholds below their taps
    A ramp of 0.5 mV a conversion around tap 8 (scratch copy of the ramp bench, tt,

@@ -12,8 +12,8 @@ DEVICES = [
     ("xmuxr", "nmos", 8, 0.5, 1, "vref", "vdda", "tap"),
 
     # input switches and gate clamps
-    ("xs1", "nmos", 4, 0.5, 1, "g1", "trk", "vsel"),
-    ("xs2", "nmos", 4, 0.5, 1, "g2", "trk", "vref"),
+    ("xs1", "nmos", 2, 0.13, 1, "g1", "trk", "vsel"),
+    ("xs2", "nmos", 2, 0.13, 1, "g2", "trk", "vref"),
     ("xz1", "nmos", 0.3, 0.13, 1, "g1", "az", "vss"),
     ("xz2", "nmos", 0.3, 0.13, 1, "g2", "az", "vss"),
 
@@ -98,15 +98,15 @@ for bit, width in SELECT_W.items():
 
 # Coupling devices on one middle node a side: the output device, the reset, the half
 # unit, bit 3 in four wider fingers, and bits 0 to 2 drawn as binary counts of one unit
-UNIT_W, UNIT_L = 0.6, 0.13
+UNIT_W, UNIT_L = 0.44, 0.13
 STEP_FINGERS = {"0": 1, "1": 2, "2": 4}
 for side in "pn":
     middle = f"mid_{side}"
     DEVICES += [
         (f"xtrim.xout_{side}", "nmos", 9.9, 0.13, 1, middle, f"out{side}", middle),
         (f"xtrim.xreset_{side}", "pmos", 0.15, 0.13, 1, middle, "az_b", "vdda"),
-        (f"xtrim.xsteph_{side}", "nmos", 0.36, 0.13, 1, middle, f"step_h{side}", middle),
-        (f"xtrim.xstep3_{side}", "nmos", 5.06, 0.13, 1, middle, f"step_3{side}", middle),
+        (f"xtrim.xsteph_{side}", "nmos", 0.26, 0.13, 1, middle, f"step_h{side}", middle),
+        (f"xtrim.xstep3_{side}", "nmos", 3.86, 0.13, 1, middle, f"step_3{side}", middle),
     ]
     DEVICES += [(f"xtrim.xstep{bit}_{side}", "nmos", UNIT_W * count, UNIT_L, 1, middle, f"step_{bit}{side}", middle)
                 for bit, count in STEP_FINGERS.items()]

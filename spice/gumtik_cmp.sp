@@ -12,8 +12,8 @@ xmuxt vsel cal tap vss sg13_lv_nmos w=8u l=0.5u
 xmuxr vref vdda tap vss sg13_lv_nmos w=8u l=0.5u
 
 * input switches, closed from track to the end of evaluation
-xs1 g1 trk vsel vss sg13_lv_nmos w=4u l=0.5u          ; 0.23 V overdrive at slow_cold, 0.42 V
-xs2 g2 trk vref vss sg13_lv_nmos w=4u l=0.5u
+xs1 g1 trk vsel vss sg13_lv_nmos w=2u l=0.13u         ; 0.26 um2 on trk, where 4u/0.5u cost 53 uW of phase power
+xs2 g2 trk vref vss sg13_lv_nmos w=2u l=0.13u
 
 * gate clamps
 xz1 g1 az vss vss sg13_lv_nmos w=0.3u l=0.13u          ; gates to vss within the pre-charge

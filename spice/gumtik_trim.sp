@@ -82,28 +82,28 @@ xoffhn step_hn half vdda vdda sg13_lv_pmos w=0.15u l=0.13u
 * high and falls by at most 0.6 V (code 15, slow_cold), which with the body effect leaves every
 * channel here uninverted. Each bit's share of the step is its own overlap against the
 * fixed total of mid_p, and the charge into outp is linear in code within 2.5%.
-* Bits 1 and 2 are drawn as 2 and 4 fingers of 0.6 um and bit 3 as 4 fingers of 1.265 um,
+* Bits 1 and 2 are drawn as 2 and 4 fingers of 0.44 um and bit 3 as 4 fingers of 0.965 um,
 * but the netlist keeps ng=1. The model's ng lowers the overlap a finger (1.66, 2.98 and
 * 5.63 times one finger at ng=2, 4 and 8), while the extraction gives one device a finger,
 * and with ng the step from code 7 to 8 came out at -0.13 mV. Junction areas are given for
 * the drawn fingers. In the drawing the wiring from step_2 and step_3 to the middle node
-* adds about 0.5 fF each, 0.7 units, against 0.05 to 0.09 fF for bits 0 and 1. Bit 3 is
-* therefore drawn 5% over eight units, so the step from 7 to 8 keeps up with the mean step.
-xout_p mid_p outp mid_p vss sg13_lv_nmos w=9.9u l=0.13u            ; with the unit, sets the step near 1.85 mV at tt, extracted
+* adds about 0.5 fF each, one unit, against 0.05 to 0.09 fF for bits 0 and 1. Bit 3 is
+* therefore drawn 10% over eight units, so the step from 7 to 8 keeps up with the mean step.
+xout_p mid_p outp mid_p vss sg13_lv_nmos w=9.9u l=0.13u            ; with the unit, sets the step near 2.15 mV at tt, 0.26 V, extracted
 xreset_p mid_p az_b vdda vdda sg13_lv_pmos w=0.15u l=0.13u       ; minimum, within 2 mV of vdda when az falls at slow_cold
-xstep0_p mid_p step_0p mid_p vss sg13_lv_nmos w=0.6u l=0.13u     ; unit, 0.68 fF of overlap
-xstep1_p mid_p step_1p mid_p vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.228p ps=3.76u pd=1.96u
-xstep2_p mid_p step_2p mid_p vss sg13_lv_nmos w=2.4u l=0.13u as=0.636p ad=0.456p ps=5.88u pd=3.92u
-xstep3_p mid_p step_3p mid_p vss sg13_lv_nmos w=5.06u l=0.13u as=1.341p ad=0.961p ps=9.71u pd=6.58u
-xsteph_p mid_p step_hp mid_p vss sg13_lv_nmos w=0.36u l=0.13u    ; half unit
+xstep0_p mid_p step_0p mid_p vss sg13_lv_nmos w=0.44u l=0.13u     ; unit, 0.50 fF of overlap
+xstep1_p mid_p step_1p mid_p vss sg13_lv_nmos w=0.88u l=0.13u as=0.299p ad=0.167p ps=3.12u pd=1.64u
+xstep2_p mid_p step_2p mid_p vss sg13_lv_nmos w=1.76u l=0.13u as=0.466p ad=0.334p ps=4.41u pd=3.28u
+xstep3_p mid_p step_3p mid_p vss sg13_lv_nmos w=3.86u l=0.13u as=1.023p ad=0.733p ps=7.91u pd=5.38u
+xsteph_p mid_p step_hp mid_p vss sg13_lv_nmos w=0.26u l=0.13u    ; half unit
 
 * outn coupling
 xout_n mid_n outn mid_n vss sg13_lv_nmos w=9.9u l=0.13u
 xreset_n mid_n az_b vdda vdda sg13_lv_pmos w=0.15u l=0.13u
-xstep0_n mid_n step_0n mid_n vss sg13_lv_nmos w=0.6u l=0.13u
-xstep1_n mid_n step_1n mid_n vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.228p ps=3.76u pd=1.96u
-xstep2_n mid_n step_2n mid_n vss sg13_lv_nmos w=2.4u l=0.13u as=0.636p ad=0.456p ps=5.88u pd=3.92u
-xstep3_n mid_n step_3n mid_n vss sg13_lv_nmos w=5.06u l=0.13u as=1.341p ad=0.961p ps=9.71u pd=6.58u
-xsteph_n mid_n step_hn mid_n vss sg13_lv_nmos w=0.36u l=0.13u
+xstep0_n mid_n step_0n mid_n vss sg13_lv_nmos w=0.44u l=0.13u
+xstep1_n mid_n step_1n mid_n vss sg13_lv_nmos w=0.88u l=0.13u as=0.299p ad=0.167p ps=3.12u pd=1.64u
+xstep2_n mid_n step_2n mid_n vss sg13_lv_nmos w=1.76u l=0.13u as=0.466p ad=0.334p ps=4.41u pd=3.28u
+xstep3_n mid_n step_3n mid_n vss sg13_lv_nmos w=3.86u l=0.13u as=1.023p ad=0.733p ps=7.91u pd=5.38u
+xsteph_n mid_n step_hn mid_n vss sg13_lv_nmos w=0.26u l=0.13u
 
 .ends gumtik_trim
