@@ -6,8 +6,8 @@ driver, built as hard IP on IHP SG13G2 with sg13_lv devices. Fifteen offset-canc
 latch comparators compare the input with the taps of a 16-segment rppd ladder between
 vrefl and vrefh. Each comparator stores its own input devices' thresholds on its outputs
 before it evaluates, so the input pair's threshold mismatch cancels, and its gates stay
-driven through their input switches while the latch decides. The evaluate switch of each
-tail opens once its outputs have split, so a comparator draws its tail current only
+driven through their input switches while the latch decides. A cut switch in series with
+each tail opens once its outputs have split, so a comparator draws its tail current only
 through the decision. The offset that remains is trimmed at start-up by a 4-bit coupling
 trim on each comparator's outputs, which steps each output through overlap capacitance as
 the latch starts to regenerate, set by the calibration logic ``gumtik_cal``.
@@ -35,7 +35,7 @@ Operating conditions
      - 100 MS/s, one clock
    * - Latency
      - the code of the conversion sampled after a rising clock edge is valid until the
-       next rising edge, from 4 ns after that edge at tt and, by estimate, about 3.8 ns
+       next rising edge, from 4 ns after that edge at tt and, by estimate, about 4.0 ns
        at slow_cold
 
 Ports of gumtik_adc
@@ -80,8 +80,9 @@ Timing
 
 The phase generator derives six lines from the clock. Edges are given in ns after the
 rising clock edge, at the farthest comparator's pin with the 15 comparators' and SR
-latches' pins on each line (phase bench, schematic, from the whole ``bash .ci/run`` on a
-clean clone of commit e1fe47d).
+latches' pins on each line (phase bench, schematic, ``signoff run`` on the tree of commit
+030c86d). With the shorter input switches trk is lighter than ev and now falls 10 to 20 ps
+before it, 0.3 to 0.5 ns after the SR latches have closed.
 
 .. list-table::
    :header-rows: 1
@@ -95,29 +96,29 @@ clean clone of commit e1fe47d).
      - 0.31, 0.29
      - 0.16, 0.15
    * - trk rises (gates track vin and tap)
-     - 0.45
-     - 0.68
-     - 0.35
+     - 0.43
+     - 0.66
+     - 0.32
    * - ev rises
-     - 0.97
+     - 0.98
      - 1.46
-     - 0.75
+     - 0.76
    * - srl falls (SR latches close)
-     - 5.26
-     - 5.39
-     - 5.20
-   * - ev falls, trk falls
-     - 5.57, 5.64
-     - 5.87, 5.94
-     - 5.43, 5.50
+     - 5.29
+     - 5.43
+     - 5.22
+   * - trk falls, ev falls
+     - 5.59, 5.61
+     - 5.91, 5.93
+     - 5.45, 5.46
    * - az rises, headers on
-     - 5.81, 5.93
-     - 6.25, 6.44
-     - 5.61, 5.69
+     - 5.86, 5.97
+     - 6.32, 6.50
+     - 5.65, 5.73
    * - headers off, pd rises
-     - 7.40, 7.66
-     - 8.15, 8.56
-     - 7.19, 7.37
+     - 7.45, 7.71
+     - 8.23, 8.64
+     - 7.22, 7.41
 
 Ports of gumtik_cal
 -------------------
@@ -174,10 +175,10 @@ computed yet.
 Results
 -------
 
-Converter figures come from the whole CI run on a clean clone of commit a650da4
-(``signoff run signoff/gumtik.toml``), whose benches simulate the extracted comparator with
-its parallel fingers merged. The layout figure comes from ``signoff run
-signoff/gumtik_cmp.toml`` on the tree of commit a4bfa06 (extracted layout).
+Converter figures come from ``signoff run signoff/gumtik.toml`` on the tree of commit
+030c86d, whose benches simulate the extracted comparator with its parallel fingers merged.
+The layout figure comes from ``signoff run signoff/gumtik_cmp.toml`` on the same tree
+(extracted layout).
 
 .. list-table::
    :header-rows: 1
@@ -189,36 +190,31 @@ signoff/gumtik_cmp.toml`` on the tree of commit a4bfa06 (extracted layout).
      - 16 codes, 0 reversals at tt, slow_cold and fast_hot
      - extracted comparator, ramp bench
    * - Power at tt, 100 MS/s, ladder excluded (1.2 mW)
-     - 1.57 mW (not met)
+     - 1.42 mW (not met)
      - extracted comparator, ramp bench
    * - Decision time at slow_cold, 3 mV (2.0 ns)
-     - 1.48 and 1.53 ns at 0.12 and 0.40 V
+     - 1.50 and 1.78 ns at 0.12 and 0.40 V
      - extracted comparator, decision bench
    * - Offset sigma before trim, 30 samples (4 mV)
-     - 2.62 to 2.76 mV at 0.40 V at tt and slow_cold; 4.05 mV at fast_hot 0.40 V and
-       5.30 to 6.82 mV at 0.12 V (not met)
+     - 2.38 to 3.10 mV at 0.40 V and 2.39 to 3.78 mV at 0.12 V, largest at fast_hot
      - extracted comparator, offset bench
    * - Residual offset after calibration, 8 samples (3 mV)
-     - -0.66 to +2.72 mV
+     - -1.22 to +1.03 mV
      - extracted comparator, calibrate bench
    * - Trim step, every corner and tap (1.3 to 2.6 mV, own row)
-     - 0.95 to 1.69 mV, met at 0.12 V at tt and slow_cold only
+     - mean steps 1.91 to 2.55 mV, steps from code 7 to 8 1.69 to 2.38 mV
      - extracted comparator, trim bench
    * - Half step (0.3 to 0.7 steps, own row)
-     - 0.22 to 0.56 steps
+     - 0.39 to 0.64 steps
      - extracted comparator, trim bench
    * - Comparator layout
-     - 0 DRC errors, LVS match, 8447 um2
+     - 0 DRC errors, LVS match, 8050 um2
      - extracted layout
 
 Known limitations
 -----------------
 
-- The trim steps on the drawn comparator lie below 1.3 mV at seven of nine corner and tap
-  points, because the wiring and junction of its coupling nodes attenuate the step.
-- The offset sigma of the drawn comparator exceeds 4 mV at 0.12 V at every corner and at
-  fast_hot 0.40 V.
-- Power at tt is 1.57 mW against 1.2 mW.
+- Power at tt is 1.42 mW against 1.2 mW.
 - In the converter the thresholds sat about 6 mV below their taps at tt on the earlier
   core, because the fifteen input devices kick vin through its source impedance while each
   tap has its own decoupling. Calibration cannot see this term. It was not measured again.

@@ -290,12 +290,13 @@ Power on the extracted comparator, not met
    (10.7 fF on az_b against 15.2 fF): the trim's share fell from 214 to 205 fC a cycle.
    Attempt three, the input switches at 2/0.13 um in place of 4/0.5 um on trk (see Input
    switches on trk): the phase bench's power at tt fell from 245 to 192 uW (schematic).
-   RAMP_POWER
+   With all three in the drawing, the typical ramp gave 1.42 mW (0.92 mA on vdda, 0.26 mA
+   on vddd; ``signoff run`` on the tree of commit 030c86d, extracted), still over 1.2 mW.
    The remaining excess sits in the drawing's wiring and in the pre-charge itself, which
    charges x and both outputs from vss to vdda every cycle. A compact redraw of the trim's
    step arrays and ns copy and a shorter evb route are the levers left; neither was tried.
 
-Offset sigma on the extracted comparator
+Offset sigma on the extracted comparator, met
    The first whole run on the drawn comparator with the core of Tail cut once the outputs
    split gave 5.40, 5.30 and 6.82 mV at 0.12 V (tt, slow_cold, fast_hot; CI run on the
    tree of commit a650da4, 30 samples, extracted), against 4.15 mV at fast_hot on the
@@ -318,7 +319,9 @@ Offset sigma on the extracted comparator
    follows the rise of x was not tried. A larger NMOS latch (8/0.5 um) gave 3.25 mV but
    1.81 ns at slow_cold, 0.40 V, and was not kept either. With the trim resized and the
    input switches shortened, the drawn comparator gave 3.19 mV at fast_hot, 0.12 V
-   (16 samples). OFFSET_CI
+   (16 samples). The whole run on the tree of commit 030c86d then gave 2.65, 2.39 and
+   3.78 mV at 0.12 V and 2.38, 3.10 and 3.08 mV at 0.40 V (tt, slow_cold, fast_hot; 30
+   samples, extracted), every point within 4 mV, and the row is met.
 
 Sample draws follow the extracted device order
    Magic orders the extracted devices by geometry, and the mismatch draws follow the device
@@ -351,7 +354,11 @@ Input switches on trk
    2.75 mV lower, nearer the tap. The gates sit 1.3 to 1.6 mV from their sources at ev,
    against 0.8 to 1.2 mV with the larger switches, on both sides alike, because less
    channel charge holds them against the kick from x. On the drawn comparator the decision
-   at slow_cold, 0.40 V went from 1.75 to 1.79 ns together with the trim's wider coupling.
+   at slow_cold, 0.40 V went from 1.75 to 1.78 ns together with the trim's resizing
+   (``signoff run`` on the tree of commit 030c86d).
+   trk is now lighter than ev and falls 10 to 20 ps before it (phase bench, schematic), 0.3
+   to 0.5 ns after the SR latches have closed, so the gates float only once the decision is
+   held.
 
 Trim by a step at the NMOS release
 ----------------------------------
@@ -518,7 +525,7 @@ Trim step on the extracted comparator
    0.78), then to 0.44 um with bit 3 at 3.86 um, 10% over eight units, and the half unit at
    0.26 um. The nine points then gave mean steps of 1.91 to 2.55 mV, 7-to-8 steps of 1.69
    to 2.38 mV and half steps of 0.39 to 0.64 (trim bench, extracted, run in a scratch
-   output folder on the tree that became commit NEXT), every row met. The largest step,
+   output folder on the tree of commit 030c86d), every row met. The largest step,
    at tt, 0.40 V, is 0.05 mV under 2.6 mV.
 
 Converter thresholds below their taps

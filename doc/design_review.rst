@@ -212,8 +212,9 @@ cases by hand against the revised plan. The plan was changed for each case below
        x backward, so the tail limits nothing and about 100 uA flows until ev falls,
        which puts the converter near 1.33 mW.
      - high
-     - The PMOS latch's sources go on x, so the static current stays the tail's, and the
-       evaluate switch opens once the outputs have split, which leaves a few uA.
+     - The PMOS latch's sources go on x, so the static current stays the tail's, and a cut
+       switch in series with the tail opens once the outputs have split, which leaves a few
+       uA.
      - decision bench prints the comparator's own supply current between its decision and
        ev's fall; power row on the ramp at tt.
    * - R19

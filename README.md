@@ -17,20 +17,20 @@ Gumtik is a 4-bit, 100 MS/s self-calibrating flash quantizer, delivered as hard 
 
 ## Results
 
-Unless marked otherwise, each figure comes from the whole `bash .ci/run` on a clean clone of commit a650da4 (`signoff run signoff/gumtik.toml`, 45 minutes 40 s on 8 cores), whose benches simulate the extracted comparator with its parallel fingers merged (`make extracted`). signoff's own table labels these rows "on the schematic", although every run's netlist holds the merged extraction. That run failed only on a stale pending row, recorded in `doc/ci_runs.rst`. Layout figures come from `signoff run signoff/gumtik_cmp.toml` on the tree of commit a4bfa06 (extracted layout, Magic's netlist). Mismatch figures use 30 fixed-seed samples (offset) or 8 (calibrate) at taps 0.12 and 0.40 V.
+Unless marked otherwise, each figure comes from `signoff run signoff/gumtik.toml` on the tree of commit 030c86d, whose benches simulate the extracted comparator with its parallel fingers merged (`make extracted`). signoff's own table labels these rows "on the schematic", although every run's netlist holds the merged extraction. The whole CI run of the final commit is recorded in `doc/ci_runs.rst`. Layout figures come from `signoff run signoff/gumtik_cmp.toml` on the same tree (extracted layout, Magic's netlist). Mismatch figures use 30 fixed-seed samples (offset) or 8 (calibrate) at taps 0.12 and 0.40 V.
 
 | row (limit) | figure | source | status |
 |---|---|---|---|
 | ramp codes and monotonicity, every corner (16 codes, 0 reversals) | 16 codes, 0 reversals at tt, slow_cold and fast_hot | extracted comparator, ramp bench | met |
-| power at tt, ladder excluded (1.2 mW) | 1.57 mW (1.15 mW at slow_cold, 2.28 mW at fast_hot, not held) | extracted comparator, ramp bench | missed, pending |
-| decision time, slow_cold, 3 mV (2.0 ns) | 1.48 / 1.53 ns (0.12 / 0.40 V); schematic 1.15 / 1.33 ns | extracted comparator, decision bench | met |
-| offset sigma before trim (4 mV) | 5.40 / 2.76 mV tt, 5.30 / 2.62 mV slow_cold, 6.82 / 4.05 mV fast_hot (0.12 / 0.40 V) | extracted comparator, offset bench | missed, pending |
-| residual offset after calibration (+-3 mV) | -0.66 to +2.72 mV over 48 runs | extracted comparator, calibrate bench | met |
-| trim steps, every corner and tap (1.3 to 2.6 mV, own rows) | 0.95 to 1.69 mV, met at 0.12 V at tt and slow_cold; schematic 1.53 to 2.25 mV | extracted comparator, trim bench | step minimum missed, pending |
-| trim half step (0.3 to 0.7 steps, own row) | 0.22 to 0.56 steps; schematic 0.50 to 0.55 | extracted comparator, trim bench | missed, pending |
-| phase gap, swing and power (100 ps, 95%, 580 uW, own rows) | 132 ps at fast_hot, 100%, 245 uW | schematic, phase bench | met |
-| crossings (phase, decision and trim benches) | every row met at the four crossing corners | schematic, `make crossings`, `doc/crossings.md` | recorded |
-| comparator layout: DRC, LVS, extraction, LU.b and wide-metal spacing | 0 errors, match, passes, no violation; 8447 um2 | extracted layout, `signoff/gumtik_cmp.toml` and `make layout-check` | met |
+| power at tt, ladder excluded (1.2 mW) | 1.42 mW (1.07 mW at slow_cold, 1.96 mW at fast_hot, not held) | extracted comparator, ramp bench | missed after three attempts, pending |
+| decision time, slow_cold, 3 mV (2.0 ns) | 1.50 / 1.78 ns (0.12 / 0.40 V) | extracted comparator, decision bench | met |
+| offset sigma before trim (4 mV) | 2.65 / 2.38 mV tt, 2.39 / 3.10 mV slow_cold, 3.78 / 3.08 mV fast_hot (0.12 / 0.40 V) | extracted comparator, offset bench | met |
+| residual offset after calibration (+-3 mV) | -1.22 to +1.03 mV over 48 runs | extracted comparator, calibrate bench | met |
+| trim steps, every corner and tap (1.3 to 2.6 mV, own rows) | mean steps 1.91 to 2.55 mV, steps from 7 to 8 1.69 to 2.38 mV | extracted comparator, trim bench | met |
+| trim half step (0.3 to 0.7 steps, own row) | 0.39 to 0.64 steps | extracted comparator, trim bench | met |
+| phase gap, swing and power (100 ps, 95%, 580 uW, own rows) | 157 ps at fast_hot, 100%, 184 uW at tt | schematic, phase bench | met |
+| crossings (phase, decision and trim benches) | every row met at the four crossing corners on commit 5f9d2d6, not run again on this core | schematic, `make crossings`, `doc/crossings.md` | recorded |
+| comparator layout: DRC, LVS, extraction, LU.b and wide-metal spacing | 0 errors, match, passes, no violation; 8050 um2 | extracted layout, `signoff/gumtik_cmp.toml` and `make layout-check` | met |
 | linearity, SNDR, model agreement | not built yet | model | pending |
 | calibration time, logic checks, reset, slack, routing | not built yet | logic | pending |
 
