@@ -41,3 +41,32 @@ Commit 3f57f98
 CI passed on this commit in 2591 s (43 minutes 11 s) of wall time. The run's log was not
 kept, so its five longest runs are not recorded here. A separate clean-clone run of the
 same commit was started but stopped before its verdict, and its figures are not used.
+
+Commit 63d1512
+--------------
+
+``bash .ci/run`` on a clean clone of this commit, with the shared lock beside it and an
+empty HOME, passed in 2496 s (41 minutes 36 s) of wall time on 8 cores. ``signoff run
+signoff/gumtik.toml`` ended SIGNOFF OPEN, every failing row being on the pending list
+(power and the rows of the model, logic and flow benches not built yet), and ``signoff run
+signoff/gumtik_cmp.toml`` ended SIGNOFF PASS. The run times below are the time from each
+run's deck being written to its log's last write.
+
+.. list-table:: Five longest runs
+   :header-rows: 1
+
+   * - Run
+     - Wall time
+   * - ramp, slow_cold
+     - 2388 s
+   * - ramp, tt
+     - 1461 s
+   * - ramp, fast_hot
+     - 1431 s
+   * - trim, tt, 0.26 V
+     - 230 s
+   * - trim, slow_cold, 0.12 V
+     - 217 s
+
+The slow_cold ramp still sets the wall time, so the 30-minute aim is missed by about 12
+minutes.

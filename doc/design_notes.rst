@@ -347,8 +347,8 @@ Cut switch in series with the evaluate switch
 
 Input switches on trk
    The input switches were 4/0.5 um, 2 um2 of gate a side on trk, which every comparator
-   charges each cycle from the phase generator. At 2/0.13 um, the same on-resistance at a
-   seventh of the gate area, the phase bench at tt gave 192 against 245 uW (schematic, with
+   charges each cycle from the phase generator. At 2/0.13 um, with a lower on-resistance
+   (W/L 15 against 8) at a seventh of the gate area, the phase bench at tt gave 192 against 245 uW (schematic, with
    its 15 comparator stand-ins resized alike). On the schematic at fast_hot, 0.12 V the
    sigma over the same 15 samples was 3.31 against 3.28 mV and every sample sat 2.0 to
    2.75 mV lower, nearer the tap. The gates sit 1.3 to 1.6 mV from their sources at ev,
