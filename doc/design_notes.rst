@@ -359,6 +359,16 @@ Input switches on trk
    trk is now lighter than ev and falls 10 to 20 ps before it (phase bench, schematic), 0.3
    to 0.5 ns after the SR latches have closed, so the gates float only once the decision is
    held.
+   The decision bench's waveforms at slow_cold, 0.40 V (scratch copy of the run deck of
+   ``bash .ci/run`` on commit 63d1512, extracted) show both gates kicked up by 111 and
+   114 mV about 0.5 ns after ev, as x rises, and back within 5 mV by 1.0 ns. The same deck
+   with only the two switches set back to 4/0.5 um (scratch edit of the extracted netlist
+   and of the trk stand-in) gave a kick of 30 mV and the same decision, 1.779 against
+   1.778 ns. The kick is common to both gates within 3.4 mV, and the offset and residual
+   rows include it, but it works against the architecture's aim that the gates stay
+   driven while the latch starts, and on the converter's vin, which has only its 50 ohm
+   source behind it, it may widen the threshold shift below the taps. That shift was not
+   measured on this design.
 
 Trim by a step at the NMOS release
 ----------------------------------
