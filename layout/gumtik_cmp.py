@@ -231,7 +231,7 @@ class Layout:
         self.mirrors = {}
         self.balanced = set()
 
-    # Route statements
+    # Declare routes
     def net(self, net, channel, names, at=None, share=None, mirror=None, balance=False):
         """Join the units' tracks of net in a channel. at places some units' drops by hand,
         share puts the net on another net's track where the two do not overlap, mirror
@@ -607,7 +607,7 @@ def route(layout):
         return [name for name, unit in units.items()
                 if layout.row_of[name] in rows and name_net in unit.nets()]
 
-    # Middle nodes, from each output device down to its step array and on to its reset.
+    # Run the middle nodes from each output device down to its step array and its reset.
     # Their tracks lie nearest the arrays, so that only the output device's drop crosses
     # the channel, over tracks that reach both sides alike. Both drops of a middle node
     # take the array's end nearest the axis, clear of the step nodes' drops.
@@ -616,11 +616,11 @@ def route(layout):
     net("mid_p", 2, ["xtrim.xout_p", "steps_p", "xtrim.xsteph_p", "xtrim.xstep3_p"], share="mid_n", mirror="mid_n", at={"steps_p": 7.5})
     space(2)
 
-    # ev to the local ns copy on the axis. Its track runs as far right as left, so that it
+    # Bring ev to the local ns copy on the axis. Its track runs as far right as left, so that it
     # crosses both middle node drops, and lies away from tap, which it would kick.
     net("ev", 2, ["xevbn", "xtrim.xevb_n"], at={"xtrim.xevb_n": (-2.0, 2.0)}, balance=True)
 
-    # Input switches, the two sides on one track with empty tracks around it
+    # Join the input switches, the two sides on one track with empty tracks around it
     net("pd", 2, ["xd1", "xd2"])
     net("az", 2, ["xz1", "xz2", "xtrim.xazb_n"])
     net("trk", 2, ["xs1", "xs2"])
@@ -629,14 +629,14 @@ def route(layout):
     net("vref", 2, ["xmuxr", "xs2"], share="vsel")
     space(2)
 
-    # Input mux
+    # Wire the input mux
     net("calb", 1, ["xcalp", "xcaln", "xmuxv"])
     net("cal", 1, ["xcalp", "xcaln", "xmuxt"])
     net("vin", 2, ["xmuxv"])
     net("tap", 2, ["xmuxt", "xmuxr"])
     net("vdda", 1, ["xmuxr"])
 
-    # Local ns copy on the axis. Every chain net drops on the axis or twice, mirrored, so
+    # Wire the local ns copy on the axis. Every chain net drops on the axis or twice, mirrored, so
     # that both middle nodes see the chain alike.
     def both(spot, *names):
         return {name: spot for name in names}
@@ -649,7 +649,7 @@ def route(layout):
     space(1)
     net("az_b", 1, having("az_b", (0, 1)))
 
-    # Step nodes, each between two static trim controls. The half unit's step drops at the
+    # Wire the step nodes, each between two static trim controls. The half unit's step drops at the
     # array's far end, because beside the middle node's drop it added 0.3 fF to the node,
     # twice the half unit's own overlap.
     net("trim3_b", 1, having("trim3_b", (0, 1)))
@@ -664,7 +664,7 @@ def route(layout):
     net("mid_n", 1, ["steps_n", "xtrim.xsteph_n", "xtrim.xstep3_n", "xtrim.xreset_n"], at={"steps_n": -7.5})
     net("mid_p", 1, ["steps_p", "xtrim.xsteph_p", "xtrim.xstep3_p", "xtrim.xreset_p"], share="mid_n", mirror="mid_n", at={"steps_p": 7.5})
 
-    # Core nets in the channel over the latch row. Each output runs straight from the NMOS
+    # Route the core nets in the channel over the latch row. Each output runs straight from the NMOS
     # latch to the input pair, and its track only reaches its output device. outp and outn
     # share one track and g1 and g2 another, with empty tracks around them, so that each
     # side sees the same neighbours.
@@ -689,16 +689,16 @@ def route(layout):
     space(3)
     net("t", 3, ["xcb", "xcut", "xmt"])
 
-    # Cut switch, its drive and its node to the evaluate switch, beside t
+    # Wire the cut switch, its drive and its node to the evaluate switch, beside t
     net("tc", 3, ["xcut", "xe"])
     net("cut", 3, ["xcut", "xcutp", "xcutn"])
 
-    # PMOS latch source and release. xreln discharges rel_b weakly, so its three devices
+    # Wire the PMOS latch source and release. xreln discharges rel_b weakly, so its three devices
     # are placed together to keep the wire short.
     net("xq", 3, pmos_latch + ["xqs"], at={"pmos_latch": (-3.0, 3.0)}, balance=True)
     net("rel_b", 3, ["xrelp", "xreln", "xqs"], share="t")
 
-    # Evaluate drivers, beside the devices on evd
+    # Wire the evaluate drivers beside the devices on evd
     net("ev", 3, ["xevbn", "xevbp"])
     net("evb", 3, ["xevbn", "xevdn", "xevbp", "xevdp", "xe"])
     net("evd", 3, ["xevdn", "xnsn", "xevdp", "xnsp", "xrelp", "xreln", "xsplp"])
@@ -711,7 +711,7 @@ def route(layout):
     net("vbp", 3, ["xmt"])
     net("hdr_b", 3, ["xh1", "xh2"], share="vbp")
 
-    # Supplies
+    # Tie the supplies
     for row in range(len(devices.ROWS)):
         supply = "vss" if devices.ROWS[row][0] == "nmos" else "vdda"
         rail([name for name, unit in units.items()

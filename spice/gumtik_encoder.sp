@@ -5,7 +5,7 @@
 * so it responds to outp - outn above VTN and a common level writes nothing.
 .subckt gumtik_sr vddd vss srl outp outn q qb
 
-* set sense, outp high and outn low
+* sense outp high and outn low
 xset_pre set_b srl vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ recharges the sense node in the 5 ns off phase
 xset_keep set_b set vddd vddd sg13_lv_pmos w=0.15u l=1u ng=1 $ keeper, weak and long so a write wins at a 0.7 V winner, slow_cold
 xset_inv_p set set_b vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1
@@ -13,7 +13,7 @@ xset_inv_n set set_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 xset_foot set_b srl set_mid vss sg13_lv_nmos w=2u l=0.13u ng=1 $ footer, as wide as the sense device
 xset_diff set_mid outp outn vss sg13_lv_nmos w=2u l=0.13u ng=1 $ width sets the write near threshold, 0.25 ns from a 0.5 V difference to the sense node at slow_cold
 
-* reset sense, outn high and outp low
+* sense outn high and outp low
 xrst_pre reset_b srl vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xrst_keep reset_b reset vddd vddd sg13_lv_pmos w=0.15u l=1u ng=1
 xrst_inv_p reset reset_b vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ also drives the direct reset of q
@@ -21,7 +21,7 @@ xrst_inv_n reset reset_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 xrst_foot reset_b srl rst_mid vss sg13_lv_nmos w=2u l=0.13u ng=1
 xrst_diff rst_mid outn outp vss sg13_lv_nmos w=2u l=0.13u ng=1
 
-* nand latch, q = nand(set_b, qb_int)
+* hold the decision, q = nand(set_b, qb_int)
 xq_pa q set_b vddd vddd sg13_lv_pmos w=0.8u l=0.13u ng=1 $ drives the bubble gates and the therm buffer, about 10 fF
 xq_pb q qb_int vddd vddd sg13_lv_pmos w=0.8u l=0.13u ng=1
 xq_na q set_b q_mid vss sg13_lv_nmos w=0.8u l=0.13u ng=1
@@ -32,7 +32,7 @@ xqi_pb qb_int q vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xqi_na qb_int reset_b qi_mid vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 xqi_nb qi_mid q vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 
-* complement output
+* invert q
 xqb_p qb q vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xqb_n qb q vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
@@ -40,7 +40,7 @@ xqb_n qb q vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 .subckt gumtik_encoder vddd vss srl outp1 outn1 outp2 outn2 outp3 outn3 outp4 outn4 outp5 outn5 outp6 outn6 outp7 outn7 outp8 outn8 outp9 outn9 outp10 outn10 outp11 outn11 outp12 outn12 outp13 outn13 outp14 outn14 outp15 outn15 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15 d0 d1 d2 d3
 
-* latches
+* latch the decisions
 xsr1 vddd vss srl outp1 outn1 t1 tn1 gumtik_sr
 xsr2 vddd vss srl outp2 outn2 t2 tn2 gumtik_sr
 xsr3 vddd vss srl outp3 outn3 t3 tn3 gumtik_sr
@@ -57,7 +57,7 @@ xsr13 vddd vss srl outp13 outn13 t13 tn13 gumtik_sr
 xsr14 vddd vss srl outp14 outn14 t14 tn14 gumtik_sr
 xsr15 vddd vss srl outp15 outn15 t15 tn15 gumtik_sr
 
-* therm buffers
+* buffer therm
 xtb1_p tb1 t1 vddd vddd sg13_lv_pmos w=0.4u l=0.13u ng=1 $ about 2 fF on the latch
 xtb1_n tb1 t1 vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1
 xth1_p therm1 tb1 vddd vddd sg13_lv_pmos w=1.6u l=0.13u ng=1 $ 20 fF load in 60 ps at tt
@@ -119,7 +119,7 @@ xtb15_n tb15 t15 vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1
 xth15_p therm15 tb15 vddd vddd sg13_lv_pmos w=1.6u l=0.13u ng=1
 xth15_n therm15 tb15 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1
 
-* bubble correction, mb = not majority(t[k-1], t[k], t[k+1]) with t0 = 1 and t16 = 0
+* correct bubbles, mb = not majority(t[k-1], t[k], t[k+1]) with t0 = 1 and t16 = 0
 * mb1 reduces to nor(t1, t2)
 xmb1_pa mb1_mid t1 vddd vddd sg13_lv_pmos w=1.2u l=0.13u ng=1 $ series pair, rise matched to the fall
 xmb1_pb mb1 t2 mb1_mid vddd sg13_lv_pmos w=1.2u l=0.13u ng=1
@@ -261,7 +261,7 @@ xmb15_pb mb15 t15 vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xmb15_na mb15 t14 mb15_mid vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 xmb15_nb mb15_mid t15 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 
-* corrected thermometer
+* invert to the corrected thermometer
 xtc1_p tc1 mb1 vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xtc1_n tc1 mb1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xtc2_p tc2 mb2 vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1
@@ -291,7 +291,7 @@ xtc13_n tc13 mb13 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xtc14_p tc14 mb14 vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xtc14_n tc14 mb14 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
-* one-hot, active low, hb[k] = nand(tc[k], mb[k+1]), hb15 = mb15
+* decode one-hot, active low, hb[k] = nand(tc[k], mb[k+1]), hb15 = mb15
 xhb1_pa hb1 tc1 vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xhb1_pb hb1 mb2 vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xhb1_na hb1 tc1 hb1_mid vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ series pair at twice the inverter width
@@ -349,8 +349,8 @@ xhb14_pb hb14 mb15 vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xhb14_na hb14 tc14 hb14_mid vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 xhb14_nb hb14_mid mb15 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 
-* ROM, d[i] = or of the one-hot lines with bit i set, as nand4 pairs into a nor
-* bit 0
+* encode, d[i] = or of the one-hot lines with bit i set, as nand4 pairs into a nor
+* encode bit 0
 xr0a_p1 r0a hb1 vddd vddd sg13_lv_pmos w=0.4u l=0.13u ng=1
 xr0a_p2 r0a hb3 vddd vddd sg13_lv_pmos w=0.4u l=0.13u ng=1
 xr0a_p3 r0a hb5 vddd vddd sg13_lv_pmos w=0.4u l=0.13u ng=1
@@ -373,7 +373,7 @@ xd0nor_na dn0 r0a vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1
 xd0nor_nb dn0 r0b vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1
 xd0_p d0 dn0 vddd vddd sg13_lv_pmos w=1.6u l=0.13u ng=1 $ 20 fF load in 60 ps at tt
 xd0_n d0 dn0 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1
-* bit 1
+* encode bit 1
 xr1a_p1 r1a hb2 vddd vddd sg13_lv_pmos w=0.4u l=0.13u ng=1
 xr1a_p2 r1a hb3 vddd vddd sg13_lv_pmos w=0.4u l=0.13u ng=1
 xr1a_p3 r1a hb6 vddd vddd sg13_lv_pmos w=0.4u l=0.13u ng=1
@@ -396,7 +396,7 @@ xd1nor_na dn1 r1a vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1
 xd1nor_nb dn1 r1b vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1
 xd1_p d1 dn1 vddd vddd sg13_lv_pmos w=1.6u l=0.13u ng=1
 xd1_n d1 dn1 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1
-* bit 2
+* encode bit 2
 xr2a_p1 r2a hb4 vddd vddd sg13_lv_pmos w=0.4u l=0.13u ng=1
 xr2a_p2 r2a hb5 vddd vddd sg13_lv_pmos w=0.4u l=0.13u ng=1
 xr2a_p3 r2a hb6 vddd vddd sg13_lv_pmos w=0.4u l=0.13u ng=1
@@ -419,7 +419,7 @@ xd2nor_na dn2 r2a vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1
 xd2nor_nb dn2 r2b vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1
 xd2_p d2 dn2 vddd vddd sg13_lv_pmos w=1.6u l=0.13u ng=1
 xd2_n d2 dn2 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1
-* bit 3
+* encode bit 3
 xr3a_p1 r3a hb8 vddd vddd sg13_lv_pmos w=0.4u l=0.13u ng=1
 xr3a_p2 r3a hb9 vddd vddd sg13_lv_pmos w=0.4u l=0.13u ng=1
 xr3a_p3 r3a hb10 vddd vddd sg13_lv_pmos w=0.4u l=0.13u ng=1
