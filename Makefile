@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RAMP_RUN := build/signoff/gumtik.sim.ramp/spec/ramp/tt
 
-.PHONY: all ramp tables rtl test pytest signoff trim-sweep crossings clean layout layout-check layout-png extracted
+.PHONY: all ramp tables rtl test pytest signoff trim-sweep crossings clean layout layout-check layout-png extracted flow model-drift
 
 all: doc/transfer_tt.png
 
@@ -47,6 +47,10 @@ signoff: rtl layout extracted
 
 clean:
 	rm -rf build
+
+# run the calibration logic through the stock OpenROAD flow
+flow:
+	$(PYTHON) flow/run_flow.py build/flow
 
 # sweep the trim steps over codes, taps and corners into doc/trim_sweep.md
 trim-sweep:
