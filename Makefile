@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RAMP_RUN := build/signoff/gumtik.sim.ramp/spec/ramp/tt
 
-.PHONY: all ramp tables rtl test pytest signoff trim-sweep crossings clean layout layout-check layout-png extracted flow model-drift
+.PHONY: all ramp tables rtl test pytest signoff trim-sweep crossings clean layout layout-check layout-png extracted flow model-drift plots
 
 all: doc/transfer_tt.png
 
@@ -97,3 +97,19 @@ extracted: $(EXTRACTED)
 $(EXTRACTED): build/gds/gumtik_cmp.gds spice/gumtik_cmp.sp spice/gumtik_trim.sp gumtik/merge_fingers.py
 	signoff extract signoff/gumtik_cmp.toml gumtik_cmp
 	$(PYTHON) -m gumtik.merge_fingers build/extracted/gumtik_cmp.spice $@
+
+# run the curve benches into build/plots and draw the datasheet's figures from them
+PLOTS_JOBS ?= 2
+PLOTS_DOC ?= doc
+plots: extracted
+	signoff sim signoff/plots/gumtik_plots.toml offset offset_no_predischarge decision_overdrive -j $(PLOTS_JOBS) --out build/plots
+	$(PYTHON) -m gumtik.plots --doc $(PLOTS_DOC) build/plots
+
+# calibrate the model at one temperature and convert at another, into doc/model_drift.rst
+DRIFT_TEMPS ?= -40,27,125
+DRIFT_JOBS ?= 4
+model-drift: extracted
+	signoff sim signoff/gumtik.toml model --corner tt --at temp=$(DRIFT_TEMPS) -j $(DRIFT_JOBS) --out build/drift/tt
+	signoff sim signoff/gumtik.toml model --corner slow_cold --at temp=-40,125 -j $(DRIFT_JOBS) --out build/drift/slow_cold
+	$(PYTHON) -m gumtik.model_drift build/drift --report doc/model_drift.rst
+

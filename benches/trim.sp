@@ -1,6 +1,6 @@
 Gumtik comparator trim steps
 
-.param code=0 calmode=0 halfmode=0 dv=0
+.param code=8 calmode=0 halfmode=0 dv=0
 
 .include benches/comparator_setup.inc
 .include benches/static_trim.inc
@@ -8,10 +8,12 @@ Gumtik comparator trim steps
 .control
 set num_threads=1
 
-* Bisect the threshold at codes 0, 7, 8 and 15 with the half step off, then at code 8
-* with it on, in one transient. Each setting gets one cycle to settle and ten steps of
+* Bisect the threshold at codes 8, 0, 7 and 15 with the half step off, then at code 8
+* with it on, in one transient. Code 8 comes first, because its threshold hardly moves
+* while the bias settles after start-up, and code 0 read first came out 4 mV low at
+* slow_cold. Each setting gets one cycle to settle and ten steps of
 * one cycle, read 7 ns after the rising edge.
-compose codes values 0 7 8 15 8
+compose codes values 8 0 7 15 8
 compose halves values 0 0 0 0 1
 let thresholds = vector(5)
 let setting = 0
@@ -94,13 +96,13 @@ if const.unwritten gt 0
   echo "trim: a bisection step at setting $&const.setting left the SR latch unwritten or wrote both sides, no figure"
 else
   let at_mv = 1000 * const.thresholds
-  echo "trim: thresholds at codes 0, 7, 8, 15 and at 8 with the half step (mV):" $&at_mv
+  echo "trim: thresholds at codes 8, 0, 7, 15 and at 8 with the half step (mV):" $&at_mv
   let bound = vecmax(abs(at_mv))
   if bound gt 31.8
     echo "trim: a threshold lies on the 32 mV search bound, no figure"
   else
-    let mean_step_mv = (at_mv[3] - at_mv[0]) / 15
-    let mid_step_mv = at_mv[2] - at_mv[1]
+    let mean_step_mv = (at_mv[3] - at_mv[1]) / 15
+    let mid_step_mv = at_mv[0] - at_mv[2]
     let step_min_mv = mean_step_mv
     let step_max_mv = mid_step_mv
     if mid_step_mv lt mean_step_mv
@@ -114,7 +116,7 @@ else
 
     * give the half step in steps, unless codes 7 and 8 share one threshold
     if abs(mid_step_mv) gt 0.01
-      let half_step_ratio = (at_mv[2] - at_mv[4]) / mid_step_mv
+      let half_step_ratio = (at_mv[0] - at_mv[4]) / mid_step_mv
       echo "half_step_ratio = $&half_step_ratio"
     else
       echo "trim: codes 7 and 8 give the same threshold, no half-step figure"

@@ -164,13 +164,32 @@ Calibration
 
 After reset release, or a recal pulse, the logic sets cal and runs a successive-approximation
 search on all fifteen codes at once, from bit 3 to bit 0. For each trial bit it waits two
-cycles and then counts 31 decisions; at least 16 ones keep the bit. cal falls after bit 0,
-and done rises two full cycles later, because the first conversions after cal falls still
-hold the tap on the vin side. The search took 135 cycles (1.35 us at 100 MHz) in an
-Icarus testbench run while the logic was written; that testbench is not in the
-repository, and the logic bench that will hold the calibration time row is not built yet. You must take codes only while done is high, and you
-should request recal after a large temperature change. The allowed change has not been
-computed yet.
+cycles and then counts 31 decisions, and at least 16 ones keep the bit. The half-step trim
+that cal adds makes the search round to the nearest code. cal falls after bit 0, and done
+rises two cycles later, because the first conversions after cal falls still hold the tap on
+the vin side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Cycles at 100 MHz
+   * - reset synchroniser, after rst_n rises
+     - 2
+   * - four trial bits, 2 settling and 31 counted cycles each
+     - 132
+   * - cal low to done high
+     - 3
+   * - total from reset release (logic bench)
+     - 137 (1.365 us)
+
+The logic bench (cocotb on Icarus, ``signoff sim signoff/gumtik.toml logic``, logic with a
+behavioural model of the 15 comparators) checks the codes against round-to-nearest, recal,
+reset during calibration, a comparator stuck at 0 or 1 (the code ends at 0 or 15 and done
+still rises) and that the first code taken after done comes from a conversion with cal low.
+A recal takes 135 cycles, counted from the edge that takes it. You must take codes only while
+done is high, and you should request recal after a temperature change larger than the one
+given under Temperature.
 
 Results
 -------

@@ -787,6 +787,80 @@ Offsets at slow_cold that are not thresholds
    offset figures. The trim sweep shows the same at slow_cold. The benches must print no
    figure when the latch was not written in a step. That check is listed as open.
 
+Model and agreement
+-------------------
+
+The model (gumtik/model.py) takes at each corner the ladder's taps from an operating point
+with the 10 ohm sources, each trim bit's weight, the half step and the code-8 offset from
+the trim bench's set-up at 0.12, 0.26 and 0.40 V, the comparator's noise from .noise, and
+the converter's input kick from bisections of the whole converter at taps 1, 8 and 15.
+
+Stop breakpoints read as failures
+   The first model bench runner treated every log line with "simulation interrupted" as an
+   ngspice failure. A ``stop when`` breakpoint prints that line at each pause, so the trim
+   runs were refused after their first step. Only error lines now fail a run.
+
+ngspice start-up file rewritten under a starting run
+   Two of three model bench runs at tt (the -40, 27 and 125 C runs of the temperature
+   change target) failed their ladder deck with "Unable to find definition of model
+   res_rppd": the runner wrote the folder's .spiceinit again as it started each deck, so
+   the ladder's ngspice, started a moment before, read it half written and loaded no
+   device models. The file is now written once, whole, by a rename.
+
+Noise operating point with the tail cut
+   In the first .noise run the operating point had split_b leaked low, so the cut switch
+   had opened the tail and the input pair carried no current. That scratch run (schematic,
+   tt) gave 50 mV of input-referred noise, which is the noise of an idle pair divided by a
+   vanishing gain. A nodeset starts split_b high and cut low, as they are before the
+   outputs part, and the deck checks that the tail is on and the latch balanced before it
+   reports the estimate. The model bench's noise deck then gave 0.64 mV at tt over 1 kHz to
+   2.5 GHz on the extracted comparator (a scratch run of its block simulations).
+
+Bit weights from four codes
+   The first model took bit 3 from codes 0 and 8 and bits 0 to 2 as binary parts of the
+   step from code 0 to 7, which are the codes the trim bench reports. Against the
+   converter's thresholds at tt for the code spread of the agreement bench (a scratch
+   ``signoff sim`` of the agreement bench's converter runs), with the kick taken from the
+   same run at taps 1, 8 and 15, the model missed by up to 1.81 mV at tap 13 (code 5),
+   close to the 2 mV limit, and every tap from 11 to 14 sat 0.9 to 1.8 mV high. The model
+   bench now searches codes 0, 1, 2, 4, 8 and 15 and the half step in one transient
+   (benches/trim_bits.sp, the trim bench's set-up with seven settings), so each bit has
+   its own weight.
+
+Code 0 read first at start-up
+   The first weights from that search were each single-bit code against code 0. At
+   slow_cold, 0.40 V, they summed to 46.9 mV while code 15 lay 34.3 mV above code 0
+   (a scratch ``signoff sim`` of the model bench on the extracted comparator), because
+   code 0 sat 4 mV below the line through the other codes. The same deck with code 8
+   searched first and code 0 second gave code 0 at -16.06 mV instead of -20.06 mV, with
+   codes 1 to 15 and code 8 unchanged (a scratch run, same corner and tap). Code 0 was
+   the first setting after start-up, so its search ran while the bias was still settling,
+   and a code far from the middle shows the larger trim step of that time, while code 8
+   hardly moves. The trim bench and the model's search now take code 8 first, and the
+   converter's bisection settles five cycles instead of one before its first step. The
+   model still takes a base and four bit weights from codes 1, 2, 4, 8 and 15 and keeps
+   code 0's own threshold, so a code 0 off the line would not bend the other codes.
+
+Input kick in the converter
+   The converter's thresholds at tt sat 3.7 to 9.5 mV below what the trim bench's
+   thresholds at the same codes give, more at the low taps (9.2 mV at tap 1, 4.6 mV at
+   tap 15; the same scratch comparison, with the weights described under Code 0 read
+   first at start-up). The single-comparator benches drive only one comparator's
+   input devices from vin, so they cannot see the other fourteen kick vin through its
+   50 ohm source. The model adds the kick as a term per tap, measured by bisecting the
+   converter at code 8 on taps 1, 8 and 15 and interpolated between them, in normal
+   operation only, since with cal high both inputs sit on the tap. A common kick cancels
+   in end-point linearity, so it moves the agreement figure and SNDR, not linearity.
+
+Agreement run time
+   The agreement bench's converter bisection (15 taps, 8 steps of one conversion each)
+   took 43 minutes of wall time and 127 CPU-minutes in three runs of 41 cycles at tt,
+   about 61 s of CPU a cycle (scratch ``signoff sim``). Looser tolerance (reltol=1e-3)
+   halved the time but moved tap 8 by 0.5 mV, so the bench keeps reltol=1e-4, and KLU
+   gave the same threshold 1.2 times faster. The bench now splits the taps over five runs
+   of 25 cycles. Tap 8 bisected alone gave 0.25 mV (one step) more than inside the
+   three-tap run, so the result depends on the run's history by about one step.
+
 CI run time
 -----------
 

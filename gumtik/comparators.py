@@ -16,9 +16,16 @@ def code_bits(codes):
 
 
 def trim_shift(codes, weights):
-    """Threshold shift from the mid code: sum of w_b (bit_b(code) - bit_b(8))."""
+    """Threshold shift from the mid code: sum of w_b (bit_b(code) - bit_b(8)).
+
+    A fifth weight, where given, is added at code 0 alone: the trim's own step from
+    code 0 to code 1 differs from bit 0's weight elsewhere.
+    """
     weights = np.asarray(weights, dtype=float)
-    return np.sum(weights * (code_bits(codes) - code_bits(MID_CODE)), axis=-1)
+    shift = np.sum(weights[..., :TRIM_BITS] * (code_bits(codes) - code_bits(MID_CODE)), axis=-1)
+    if weights.shape[-1] > TRIM_BITS:
+        shift = shift + weights[..., TRIM_BITS] * (np.asarray(codes) == 0)
+    return shift
 
 
 class ComparatorBank:

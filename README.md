@@ -40,7 +40,7 @@ Only a `signoff run` that ends in `SIGNOFF PASS` is signed off. Every row that i
 
 ## Using it
 
-You need the tools of the chip machine: ngspice 45, Icarus Verilog, Yosys, KLayout with the IHP SG13G2 kit under `$PDK_ROOT`, Magic and netgen, and the `signoff` command, which is the project's sign-off and is required. Python 3 with the packages in `requirements.txt` (gdstk among them) runs the measurement and layout code.
+You need the tools of the chip machine: ngspice 45, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout with the IHP SG13G2 kit under `$PDK_ROOT`, Magic and netgen, and the `signoff` command, which is the project's sign-off and is required. Python 3 with the packages in `requirements.txt` (gdstk and cocotb among them) runs the measurement, model, layout and logic bench code.
 
 | command | what it does |
 |---|---|
@@ -53,6 +53,9 @@ You need the tools of the chip machine: ngspice 45, Icarus Verilog, Yosys, KLayo
 | `make trim-sweep` | thresholds at every trim code and the half step, at 0.12, 0.26 and 0.40 V, every corner, into `doc/trim_sweep.md` |
 | `make crossings` | the phase, decision and trim benches at the crossings of the ranges, into `doc/crossings.md` |
 | `make rtl` | compiles the calibration logic for Icarus |
+| `make flow` | runs the calibration logic through the stock OpenROAD flow (ihp-sg13g2, sg13g2_stdcell) into `build/flow` and prints slack, violations and area |
+| `make plots` | runs the offset benches with and without pre-discharge and the decision time against overdrive, and draws `doc/offset_histogram.png` and `doc/decision_overdrive.png` |
+| `make model-drift` | runs the model bench at -40, 27 and 125 C (tt) and at -40 and 125 C (slow_cold), then calibrates the model at one temperature and converts at another, into `doc/model_drift.rst` |
 
 `signoff sim signoff/gumtik.toml BENCH --corner tt` runs one bench at one corner while you work. The last line of `signoff run` is the verdict: only `SIGNOFF PASS` is signed off, `SIGNOFF OPEN` means that everything that failed is listed as pending.
 
@@ -63,8 +66,9 @@ You need the tools of the chip machine: ngspice 45, Icarus Verilog, Yosys, KLayo
 | `spice/` | one subcircuit a file: ladder, bias, comparator, trim, phase generator, encoder (with the SR latch), and the converter `gumtik_adc` |
 | `layout/` | the comparator's layout script, the kit PCells it uses, and the LU.b and wide-metal rule check |
 | `rtl/` | the calibration logic `gumtik_cal` |
-| `benches/` | ngspice testbenches: ramp, offset, decision, trim, calibrate, phase, with the single-comparator set-up they share |
-| `gumtik/` | Python code that turns a bench record into codes, thresholds, DNL and INL, and the finger merge of the extracted netlist |
+| `benches/` | ngspice testbenches: ramp, offset, decision, trim, calibrate, phase, the converter's bisection for the agreement bench, and the curve benches, with the single-comparator set-up they share; the logic bench (cocotb) and the reset test of the calibration logic |
+| `gumtik/` | Python code that turns a bench record into codes, thresholds, DNL and INL; the model of the converter (`model.py`) with its bench, the agreement bench and the temperature-change run; the finger merge of the extracted netlist; the datasheet plots |
+| `flow/` | the OpenROAD flow configuration and script for the calibration logic |
 | `sizing/` | the gm/ID and delay table generator |
 | `signoff/` | the sign-off configurations (the converter, and the drawn comparator of kind analog), the locked limits and the pending list; `signoff/crossings/` holds the configuration that `make crossings` runs |
 | `tests/` | pytest cases; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |
