@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RAMP_RUN := build/signoff/gumtik.sim.ramp/spec/ramp/tt
 
-.PHONY: all ramp tables rtl test pytest signoff trim-sweep crossings clean layout layout-check layout-png extracted flow model-drift plots
+.PHONY: all ramp tables rtl test pytest signoff trim-sweep crossings clean layout layout-check layout-png extracted flow model-drift plots model-plot
 
 all: doc/transfer_tt.png
 
@@ -112,4 +112,9 @@ model-drift: extracted
 	signoff sim signoff/gumtik.toml model --corner tt --at temp=$(DRIFT_TEMPS) -j $(DRIFT_JOBS) --out build/drift/tt
 	signoff sim signoff/gumtik.toml model --corner slow_cold --at temp=-40,125 -j $(DRIFT_JOBS) --out build/drift/slow_cold
 	$(PYTHON) -m gumtik.model_drift build/drift --report doc/model_drift.rst
+
+# draw the model's DNL and INL from the tt model run that the last signoff run left
+MODEL_RUN ?= model bench at tt, signoff run of signoff/gumtik.toml
+model-plot:
+	$(PYTHON) -m gumtik.plot_model build/signoff/gumtik/spec/model/tt/figures.json doc/model_linearity.png --run "$(MODEL_RUN)"
 

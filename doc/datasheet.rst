@@ -230,10 +230,82 @@ The layout figure comes from ``signoff run signoff/gumtik_cmp.toml`` on the same
      - 0 DRC errors, LVS match, 8050 um2
      - extracted layout
 
+Model
+-----
+
+Linearity and SNDR come from the Python model (gumtik/model.py), which the model bench
+feeds at each corner with its own block simulations: the ladder's taps with the 10 ohm
+sources, each trim bit's weight, the half step and the code-8 offset from the trim bench's
+set-up at 0.12, 0.26 and 0.40 V, the comparator's noise from .noise, and the converter's
+input kick from bisections of the whole converter at taps 1, 8 and 15. It draws 200
+comparator offsets at the 4 mV offset limit with a fixed seed, adds the ladder's rppd
+mismatch from the kit's matching data (0.19% a segment), runs the 31-vote search under
+noise, and takes DNL and INL against the end-point line. Its linearity therefore holds for
+any comparator that meets the offset row. SNDR is the 5th percentile over the draws, for a
+full-scale sine of 511 cycles in 1024 conversions (49.9 MHz at 100 MS/s).
+
+The comparator noise is an estimate, because ngspice has no periodic noise analysis and its
+devices are silent in a transient. The .noise run holds the comparator in evaluation with
+its latch balanced and integrates the input-referred noise from 1 kHz to 2.5 GHz, the
+bandwidth of a 0.2 ns integration, which is shorter than the pair's integration before the
+latch regenerates, so the estimate errs high. It gave 0.64 mV at tt and 0.65 mV at
+slow_cold (model bench runs on the extracted comparator).
+
+The agreement bench bisects all fifteen thresholds of the converter at tt with a fixed
+spread of trim codes (0 on tap 1, 15 on tap 15) to 0.25 mV and compares them with the
+model's thresholds for the same codes.
+
+Implementation of gumtik_cal
+----------------------------
+
+The stock OpenROAD flow with sg13g2_stdcell (``make flow``, flow/run_flow.py) places and
+routes gumtik_cal at 100 MHz and times it with the routed design's extracted parasitics at
+the slow library corner for setup and the fast one for hold, with a 5% derate. therm is
+constrained to arrive 3.0 ns after the rising edge and to hold until 0.5 ns after the
+falling edge, and cal, trim and done to settle 4 ns after the rising edge. In the run made
+while the script was written (``signoff sim`` of the flow bench on commit 2264c19's RTL),
+the worst setup slack was 1.42 ns (therm into the falling-edge registers), the worst hold
+slack 0.127 ns, the detailed router left no violation, and the cells took 16,883 um2 (1,092
+cells, core 36,469 um2). Area is reported, not held.
+
+Curves
+------
+
+The curves are drawn by committed scripts from the runs they name.
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Curve
+     - Source
+   * - doc/transfer_tt.png
+     - transfer curve of the full-scale ramp at tt (``make``)
+     - first-cut comparator, schematic; not regenerated since
+   * - doc/offset_histogram.png
+     - offset of 30 samples at tt with and without pre-discharge, same seeds, at 0.12 and
+       0.40 V (``make plots``): sigma 2.65 and 2.38 mV with it, 6.47 and 6.24 mV with pd
+       held low
+     - extracted comparator
+   * - doc/decision_overdrive.png
+     - decision time against overdrive, 0.5 to 20 mV, at tt and slow_cold, 0.26 V
+       (``make plots``): 1.77 ns at 0.5 mV, slow_cold
+     - extracted comparator
+   * - doc/model_linearity.png
+     - the model's DNL and INL over the 200 draws at tt (``make model-plot``)
+     - model
+   * - doc/gumtik_cmp_layout.png
+     - layout of the comparator with its trim
+     - drawn layout
+
 Known limitations
 -----------------
 
 - Power at tt is 1.42 mW against 1.2 mW.
-- In the converter the thresholds sat about 6 mV below their taps at tt on the earlier
-  core, because the fifteen input devices kick vin through its source impedance while each
-  tap has its own decoupling. Calibration cannot see this term. It was not measured again.
+- In the converter the thresholds sit below what one comparator's trim bench gives at the
+  same code, by 3.7 to 9.5 mV at tt and more at the low taps, because the fifteen input
+  devices kick vin through its 50 ohm source while each tap has its own decoupling.
+  Calibration cannot see this term, since with cal high both inputs sit on the tap. It
+  moves the thresholds together and so acts mostly as an offset and gain error, which the
+  model carries and the end-point linearity removes. The figures hold for a 50 ohm source
+  on vin, the one every bench uses; other source resistances were not simulated.

@@ -53,6 +53,7 @@ You need the tools of the chip machine: ngspice 45, Icarus Verilog, Yosys, OpenR
 | `make trim-sweep` | thresholds at every trim code and the half step, at 0.12, 0.26 and 0.40 V, every corner, into `doc/trim_sweep.md` |
 | `make crossings` | the phase, decision and trim benches at the crossings of the ranges, into `doc/crossings.md` |
 | `make rtl` | compiles the calibration logic for Icarus |
+| `make model-plot` | draws the model's DNL and INL over its 200 draws at tt into `doc/model_linearity.png`, from the model run that the last `signoff run` left |
 | `make flow` | runs the calibration logic through the stock OpenROAD flow (ihp-sg13g2, sg13g2_stdcell) into `build/flow` and prints slack, violations and area |
 | `make plots` | runs the offset benches with and without pre-discharge and the decision time against overdrive, and draws `doc/offset_histogram.png` and `doc/decision_overdrive.png` |
 | `make model-drift` | runs the model bench at -40, 27 and 125 C (tt) and at -40 and 125 C (slow_cold), then calibrates the model at one temperature and converts at another, into `doc/model_drift.rst` |
