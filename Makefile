@@ -108,10 +108,11 @@ plots: extracted
 # calibrate the model at one temperature and convert at another, into doc/model_drift.rst
 DRIFT_TEMPS ?= -40,27,125
 DRIFT_JOBS ?= 4
+DRIFT_RUN ?= make model-drift on the working tree
 model-drift: extracted
 	signoff sim signoff/gumtik.toml model --corner tt --at temp=$(DRIFT_TEMPS) -j $(DRIFT_JOBS) --out build/drift/tt
 	signoff sim signoff/gumtik.toml model --corner slow_cold --at temp=-40,125 -j $(DRIFT_JOBS) --out build/drift/slow_cold
-	$(PYTHON) -m gumtik.model_drift build/drift --report doc/model_drift.rst
+	$(PYTHON) -m gumtik.model_drift build/drift --report doc/model_drift.rst --run "$(DRIFT_RUN)"
 
 # draw the model's DNL and INL from the tt model run that the last signoff run left
 MODEL_RUN ?= model bench at tt, signoff run of signoff/gumtik.toml

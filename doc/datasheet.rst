@@ -194,10 +194,14 @@ given under Temperature.
 Results
 -------
 
-Converter figures come from ``signoff run signoff/gumtik.toml`` on the tree of commit
-030c86d, whose benches simulate the extracted comparator with its parallel fingers merged.
-The layout figure comes from ``signoff run signoff/gumtik_cmp.toml`` on the same tree
-(extracted layout).
+Figures come from the runs of ``signoff run signoff/gumtik.toml`` that had finished in the CI
+run on commit b6364ea (``bash .ci/run`` on a clean clone, doc/ci_runs.rst), whose benches
+simulate the extracted comparator with its parallel fingers merged, unless the row names
+another run. That CI run had not ended when these figures were taken, so it gives no verdict
+here. The layout figure comes from ``signoff run signoff/gumtik_cmp.toml`` on commit 63d1512
+(extracted layout), whose drawing is unchanged. signoff's own table labels the
+converter rows "on the schematic", although every run's netlist holds the merged extraction.
+Mismatch figures use 30 fixed-seed samples (offset) or 8 (calibrate) at taps 0.12 and 0.40 V.
 
 .. list-table::
    :header-rows: 1
@@ -209,26 +213,70 @@ The layout figure comes from ``signoff run signoff/gumtik_cmp.toml`` on the same
      - 16 codes, 0 reversals at tt, slow_cold and fast_hot
      - extracted comparator, ramp bench
    * - Power at tt, 100 MS/s, ladder excluded (1.2 mW)
-     - 1.42 mW (not met)
+     - 1.42 mW (not met; 1.96 mW at fast_hot, not held)
      - extracted comparator, ramp bench
    * - Decision time at slow_cold, 3 mV (2.0 ns)
      - 1.50 and 1.78 ns at 0.12 and 0.40 V
      - extracted comparator, decision bench
-   * - Offset sigma before trim, 30 samples (4 mV)
-     - 2.38 to 3.10 mV at 0.40 V and 2.39 to 3.78 mV at 0.12 V, largest at fast_hot
+   * - Offset sigma before trim, 30 samples (4 mV; stretch 2.5 mV)
+     - 2.65 / 2.38 mV at tt, 2.39 / 3.10 mV at slow_cold, 3.78 / 3.08 mV at fast_hot
+       (0.12 / 0.40 V)
      - extracted comparator, offset bench
    * - Residual offset after calibration, 8 samples (3 mV)
-     - -1.22 to +1.03 mV
+     - -1.22 to +1.03 mV over 48 runs
      - extracted comparator, calibrate bench
+   * - Linearity after calibration, 200 draws, 95th percentile (0.35 LSB)
+     - 0.147 LSB at tt and 0.148 LSB at slow_cold (scratch ``signoff sim`` runs of the
+       model bench, listed under Model); the CI run had not reached its figure
+     - model, on block simulations of the extracted comparator
+   * - SNDR near Nyquist, 5th percentile over the draws (24 dB, stretch)
+     - 24.5 dB at tt and 25.5 dB at slow_cold (the same scratch runs)
+     - model, as above
+   * - Model against transistor thresholds at tt (2.0 mV)
+     - 1.51 mV over taps 1 to 10 in a scratch run that was stopped before taps 11 to 15;
+       the CI run had not reached its figure
+     - extracted comparator in the converter, agreement bench, against the model
+   * - Calibration time from reset release, 100 MHz (20 us)
+     - 1.365 us (137 cycles)
+     - logic bench, RTL in Icarus around the comparator model
+   * - Logic bench checks (0 failures)
+     - 0 of 306 checks failed
+     - logic bench
+   * - Outputs at X or Z after reset (0)
+     - 0 of 62
+     - reset test, RTL in Icarus
+   * - Setup slack at the slow corner, hold slack at the fast corner, 5% derate (0 ns)
+     - 1.42 ns setup, 0.127 ns hold
+     - stock OpenROAD flow, routed with extracted parasitics
+   * - Detailed-route violations (0)
+     - 0; cells 16,883 um2
+     - stock OpenROAD flow
    * - Trim step, every corner and tap (1.3 to 2.6 mV, own row)
-     - mean steps 1.91 to 2.55 mV, steps from code 7 to 8 1.69 to 2.38 mV
+     - at tt, mean steps 2.00, 2.14 and 2.49 mV and steps from code 7 to 8 1.94, 2.06
+       and 2.38 mV at 0.12, 0.26 and 0.40 V; the other corners had not finished
      - extracted comparator, trim bench
    * - Half step (0.3 to 0.7 steps, own row)
-     - 0.39 to 0.64 steps
+     - 0.52, 0.55 and 0.58 steps at tt
      - extracted comparator, trim bench
+   * - Phase gap, swing and power (100 ps, 95%, 580 uW, own rows)
+     - 157 ps at fast_hot, 100% at every corner, 184 uW at tt
+     - schematic, phase bench
    * - Comparator layout
      - 0 DRC errors, LVS match, 8050 um2
      - extracted layout
+
+Temperature
+-----------
+
+The trim step follows the comparator's ID/gm and so moves with temperature, while the codes
+stay as calibration left them. The model was calibrated with one temperature's block figures
+and run with another's, codes frozen, on the same 200 offset draws (doc/model_drift.rst,
+``make model-drift``, model). At tt the 95th percentile of the worst DNL or INL stays within
+0.26 LSB for every pair of -40, 27 and 125 C, the worst being codes found at 125 C used at
+-40 C, against the 0.35 LSB limit. By that run, a change across the whole range of 165 C is
+allowed at tt without recal. The slow corner at 1.08 V, where the step changes most, is part
+of the target but was not run for that record, so at slow supply you should request recal
+after a large temperature change until it is.
 
 Model
 -----
@@ -254,6 +302,17 @@ slow_cold (model bench runs on the extracted comparator).
 The agreement bench bisects all fifteen thresholds of the converter at tt with a fixed
 spread of trim codes (0 on tap 1, 15 on tap 15) to 0.25 mV and compares them with the
 model's thresholds for the same codes.
+
+Until the CI run gives them, the model and agreement figures in the results table come from
+scratch runs of the same benches on the extracted comparator. At tt, the 27 C run of
+``make model-drift`` gave 0.147 LSB and 24.5 dB. At slow_cold, a ``signoff sim`` of the
+model bench gave 0.148 LSB and 25.5 dB once its saved block figures were run through the
+committed model. In both runs the model's trim search still read code 0 first, which the
+design notes (Model and agreement) show to read code 0 up to 4 mV low at slow_cold. The
+agreement figure comes from a ``signoff sim`` of the agreement bench at tt that was stopped
+after taps 1 to 10, whose converter runs settled one cycle instead of five, compared with
+the model's thresholds from the same run's block figures: 1.51 mV at tap 1 (code 0), 1.31 mV
+at tap 2 and within 0.54 mV at taps 3 to 10.
 
 Implementation of gumtik_cal
 ----------------------------
@@ -292,7 +351,9 @@ The curves are drawn by committed scripts from the runs they name.
        (``make plots``): 1.77 ns at 0.5 mV, slow_cold
      - extracted comparator
    * - doc/model_linearity.png
-     - the model's DNL and INL over the 200 draws at tt (``make model-plot``)
+     - the model's DNL and INL over the 200 draws at tt, from the 27 C run of ``make
+       model-drift`` (``python3 -m gumtik.plot_model``; ``make model-plot`` draws it from the
+       last ``signoff run``)
      - model
    * - doc/gumtik_cmp_layout.png
      - layout of the comparator with its trim

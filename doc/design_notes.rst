@@ -894,3 +894,11 @@ decision bench finds its threshold in 8 steps over +-16 mV and the calibrate ben
 steps over +-6 mV. A calibrate run at tt still takes about 90 s, most of it the 26 cycles
 of the calibration itself. These figures come from ``signoff sim`` runs on a machine shared
 with other simulations, so they carry some spread.
+
+Order of the runs in CI
+   Moving the agreement and model benches ahead of the offset bench in
+   signoff/gumtik.toml did not change when they started: in the CI run on commit b6364ea
+   the offset, decision and calibrate runs came first, as in the order of the rows in the
+   locked limits, and the agreement and model benches, which take longest after the
+   slow_cold ramp, started only after them.
+

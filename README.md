@@ -17,24 +17,29 @@ Gumtik is a 4-bit, 100 MS/s self-calibrating flash quantizer, delivered as hard 
 
 ## Results
 
-Unless marked otherwise, each figure comes from `signoff run signoff/gumtik.toml` on the tree of commit 030c86d, whose benches simulate the extracted comparator with its parallel fingers merged (`make extracted`). signoff's own table labels these rows "on the schematic", although every run's netlist holds the merged extraction. The whole CI run of the final commit is recorded in `doc/ci_runs.rst`. Layout figures come from `signoff run signoff/gumtik_cmp.toml` on the same tree (extracted layout, Magic's netlist). Mismatch figures use 30 fixed-seed samples (offset) or 8 (calibrate) at taps 0.12 and 0.40 V.
+Each figure comes from the runs that had finished in the CI run on commit b6364ea (`bash .ci/run` on a clean clone, recorded in `doc/ci_runs.rst`), unless marked otherwise. That CI run had not ended when the figures were taken, so it gives no verdict here. The converter's benches simulate the extracted comparator with its parallel fingers merged (`make extracted`); signoff's own table labels these rows "on the schematic", although every run's netlist holds the merged extraction. Mismatch figures use 30 fixed-seed samples (offset) or 8 (calibrate) at taps 0.12 and 0.40 V. `doc/datasheet.rst` gives the same table with more detail.
 
 | row (limit) | figure | source | status |
 |---|---|---|---|
 | ramp codes and monotonicity, every corner (16 codes, 0 reversals) | 16 codes, 0 reversals at tt, slow_cold and fast_hot | extracted comparator, ramp bench | met |
-| power at tt, ladder excluded (1.2 mW) | 1.42 mW (1.07 mW at slow_cold, 1.96 mW at fast_hot, not held) | extracted comparator, ramp bench | missed after three attempts, pending |
+| power at tt, ladder excluded (1.2 mW) | 1.42 mW (1.96 mW at fast_hot, not held) | extracted comparator, ramp bench | missed after three attempts, pending |
 | decision time, slow_cold, 3 mV (2.0 ns) | 1.50 / 1.78 ns (0.12 / 0.40 V) | extracted comparator, decision bench | met |
 | offset sigma before trim (4 mV) | 2.65 / 2.38 mV tt, 2.39 / 3.10 mV slow_cold, 3.78 / 3.08 mV fast_hot (0.12 / 0.40 V) | extracted comparator, offset bench | met |
 | residual offset after calibration (+-3 mV) | -1.22 to +1.03 mV over 48 runs | extracted comparator, calibrate bench | met |
-| trim steps, every corner and tap (1.3 to 2.6 mV, own rows) | mean steps 1.91 to 2.55 mV, steps from 7 to 8 1.69 to 2.38 mV | extracted comparator, trim bench | met |
-| trim half step (0.3 to 0.7 steps, own row) | 0.39 to 0.64 steps | extracted comparator, trim bench | met |
+| linearity after calibration, 200 draws, p95 (0.35 LSB) | 0.147 LSB at tt, 0.148 LSB at slow_cold (scratch `signoff sim` runs, see the datasheet's Model section) | model, on block simulations of the extracted comparator | met in scratch runs; the CI run had not reached it |
+| SNDR near Nyquist, 5th percentile (24 dB, stretch) | 24.5 dB at tt, 25.5 dB at slow_cold (same runs) | model | met in scratch runs (stretch) |
+| model against transistor thresholds at tt (2.0 mV) | 1.51 mV over taps 1 to 10 (scratch run stopped before taps 11 to 15) | extracted comparator in the converter, against the model | met on the taps reached; the CI run had not reached it |
+| calibration time from reset release (20 us) | 1.365 us (137 cycles at 100 MHz) | logic bench (cocotb, Icarus) around the comparator model | met |
+| logic bench checks, reset test (0, 0) | 0 of 306 checks failed, 0 of 62 outputs unknown after reset | logic bench, reset test (Icarus) | met |
+| setup / hold slack, slow / fast corner, 5% derate; route violations (0 ns, 0) | 1.42 / 0.127 ns; 0 violations; cells 16,883 um2 | stock OpenROAD flow, extracted parasitics | met |
+| trim steps, every corner and tap (1.3 to 2.6 mV, own rows) | at tt, mean steps 2.00 / 2.14 / 2.49 mV, steps from 7 to 8 1.94 / 2.06 / 2.38 mV (0.12 / 0.26 / 0.40 V); other corners not finished | extracted comparator, trim bench | met at tt |
+| trim half step (0.3 to 0.7 steps, own row) | 0.52 / 0.55 / 0.58 steps at tt | extracted comparator, trim bench | met at tt |
 | phase gap, swing and power (100 ps, 95%, 580 uW, own rows) | 157 ps at fast_hot, 100%, 184 uW at tt | schematic, phase bench | met |
+| temperature change before recal | the model stays within 0.26 LSB for codes found at any of -40, 27 and 125 C used at any other, at tt (`make model-drift`, `doc/model_drift.rst`); slow_cold not run | model | recorded |
 | crossings (phase, decision and trim benches) | every row met at the four crossing corners on commit 5f9d2d6, not run again on this core | schematic, `make crossings`, `doc/crossings.md` | recorded |
 | comparator layout: DRC, LVS, extraction, LU.b and wide-metal spacing | 0 errors, match, passes, no violation; 8050 um2 | extracted layout, `signoff/gumtik_cmp.toml` and `make layout-check` | met |
-| linearity, SNDR, model agreement | not built yet | model | pending |
-| calibration time, logic checks, reset, slack, routing | not built yet | logic | pending |
 
-The calibrate bench builds the logic with 3 votes a bit instead of 31, because transistors are noiseless in a transient. The layout of the comparator is in `doc/gumtik_cmp_layout.png`. The transfer curve in `doc/transfer_tt.png` was made on the first-cut comparator and is not regenerated.
+The calibrate bench builds the logic with 3 votes a bit instead of 31, because transistors are noiseless in a transient; the logic bench runs the 31-vote search around the comparator model with noise. The comparator's noise is an estimate from .noise (0.64 mV at tt), because ngspice has no periodic noise analysis. The curves are in `doc/`: the comparator's offset with and without pre-discharge on the same seeds (`offset_histogram.png`), decision time against overdrive (`decision_overdrive.png`), the model's DNL and INL (`model_linearity.png`), and the layout (`gumtik_cmp_layout.png`). The transfer curve in `doc/transfer_tt.png` was made on the first-cut comparator and is not regenerated.
 
 Only a `signoff run` that ends in `SIGNOFF PASS` is signed off. Every row that is not met yet, and every part that is not built yet, stands in `signoff/pending` with its reason, and CI prints that list.
 
