@@ -226,15 +226,17 @@ Mismatch figures use 30 fixed-seed samples (offset) or 8 (calibrate) at taps 0.1
      - -1.22 to +1.03 mV over 48 runs
      - extracted comparator, calibrate bench
    * - Linearity after calibration, 200 draws, 95th percentile (0.35 LSB)
-     - 0.147 LSB at tt and 0.148 LSB at slow_cold (scratch ``signoff sim`` runs of the
-       model bench, listed under Model); the CI run had not reached its figure
+     - 0.147 LSB at tt and 0.132 LSB at fast_hot (CI run); 0.148 LSB at slow_cold in a
+       scratch run listed under Model, the CI run's slow_cold figure not yet printed
      - model, on block simulations of the extracted comparator
    * - SNDR near Nyquist, 5th percentile over the draws (24 dB, stretch)
-     - 24.5 dB at tt and 25.5 dB at slow_cold (the same scratch runs)
+     - 24.5 dB at tt and 23.7 dB at fast_hot (CI run, below the stretch goal at fast_hot);
+       25.5 dB at slow_cold in the scratch run
      - model, as above
    * - Model against transistor thresholds at tt (2.0 mV)
-     - 1.51 mV over taps 1 to 10 in a scratch run that was stopped before taps 11 to 15;
-       the CI run had not reached its figure
+     - 0.75 mV over taps 1 to 10 of the CI run, compared with the model from the same
+       run's block figures with the committed code, before the bench printed its figure;
+       taps 11 to 15 not yet bisected
      - extracted comparator in the converter, agreement bench, against the model
    * - Calibration time from reset release, 100 MHz (20 us)
      - 1.365 us (137 cycles)
@@ -253,10 +255,11 @@ Mismatch figures use 30 fixed-seed samples (offset) or 8 (calibrate) at taps 0.1
      - stock OpenROAD flow
    * - Trim step, every corner and tap (1.3 to 2.6 mV, own row)
      - at tt, mean steps 2.00, 2.14 and 2.49 mV and steps from code 7 to 8 1.94, 2.06
-       and 2.38 mV at 0.12, 0.26 and 0.40 V; the other corners had not finished
+       and 2.38 mV at 0.12, 0.26 and 0.40 V; 1.75 to 2.13 mV at slow_cold 0.12 and
+       0.26 V and fast_hot 0.12 V; the other points had not finished
      - extracted comparator, trim bench
    * - Half step (0.3 to 0.7 steps, own row)
-     - 0.52, 0.55 and 0.58 steps at tt
+     - 0.52, 0.55 and 0.58 steps at tt, 0.39 to 0.61 steps at the other points finished
      - extracted comparator, trim bench
    * - Phase gap, swing and power (100 ps, 95%, 580 uW, own rows)
      - 157 ps at fast_hot, 100% at every corner, 184 uW at tt
@@ -296,18 +299,18 @@ The comparator noise is an estimate, because ngspice has no periodic noise analy
 devices are silent in a transient. The .noise run holds the comparator in evaluation with
 its latch balanced and integrates the input-referred noise from 1 kHz to 2.5 GHz, the
 bandwidth of a 0.2 ns integration, which is shorter than the pair's integration before the
-latch regenerates, so the estimate errs high. It gave 0.64 mV at tt and 0.65 mV at
-slow_cold (model bench runs on the extracted comparator).
+latch regenerates, so the estimate errs high. It gave 0.64 mV at tt, 0.73 mV at fast_hot
+(CI run) and 0.65 mV at slow_cold (scratch run), on the extracted comparator.
 
 The agreement bench bisects all fifteen thresholds of the converter at tt with a fixed
 spread of trim codes (0 on tap 1, 15 on tap 15) to 0.25 mV and compares them with the
 model's thresholds for the same codes.
 
-Until the CI run gives them, the model and agreement figures in the results table come from
+Where the CI run had not printed them yet, the model and agreement figures come from
 scratch runs of the same benches on the extracted comparator. At tt, the 27 C run of
-``make model-drift`` gave 0.147 LSB and 24.5 dB. At slow_cold, a ``signoff sim`` of the
-model bench gave 0.148 LSB and 25.5 dB once its saved block figures were run through the
-committed model. In both runs the model's trim search still read code 0 first, which the
+``make model-drift`` gave 0.147 LSB and 24.5 dB, as the CI run then did. At slow_cold, a
+``signoff sim`` of the model bench gave 0.148 LSB and 25.5 dB once its saved block figures
+were run through the committed model. In both runs the model's trim search still read code 0 first, which the
 design notes (Model and agreement) show to read code 0 up to 4 mV low at slow_cold. The
 agreement figure comes from a ``signoff sim`` of the agreement bench at tt that was stopped
 after taps 1 to 10, whose converter runs settled one cycle instead of five, compared with

@@ -902,3 +902,11 @@ Order of the runs in CI
    locked limits, and the agreement and model benches, which take longest after the
    slow_cold ramp, started only after them.
 
+SNDR at fast_hot below the stretch goal
+   The model bench at fast_hot in the CI run on commit b6364ea gave 23.7 dB, against the
+   24 dB stretch goal, with 0.73 mV of noise and the same full-scale sine as at tt
+   (24.5 dB). The ladder's source drops put the end thresholds 3.4 mV inside the window
+   and the input kick moves the thresholds down, so the end codes are wider than the others
+   for a sine over the whole window. That cause was not checked in a separate run. The row
+   is a stretch row and gates nothing.
+
