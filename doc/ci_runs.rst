@@ -83,7 +83,7 @@ Commit b6364ea
 
 ``bash .ci/run`` was started at 03:41 on a clean clone of this commit, with the shared lock
 beside it and an empty HOME, on 8 cores that nothing else used after its first 20 minutes.
-It had not ended when this record was written, at 05:40 (119 minutes in), so it has no
+It had not ended when this record was written, at 05:35 (114 minutes in), so it has no
 verdict and no wall time here. By then the pytest cases, the layout build and rule check,
 the ramps, the offset, decision, calibrate, phase, logic, reset and flow benches, the model
 bench at tt and fast_hot and most trim runs had finished. The model bench at slow_cold and
