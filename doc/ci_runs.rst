@@ -83,12 +83,10 @@ Commit b6364ea
 
 ``bash .ci/run`` was started at 03:41 on a clean clone of this commit, with the shared lock
 beside it and an empty HOME, on 8 cores that nothing else used after its first 20 minutes.
-It had not ended when this record was written, at 05:35 (114 minutes in), so it has no
-verdict and no wall time here. By then the pytest cases, the layout build and rule check,
-the ramps, the offset, decision, calibrate, phase, logic, reset and flow benches, the model
-bench at tt and fast_hot and most trim runs had finished. The model bench at slow_cold and
-the agreement bench (taps 1 to 10 of 15 bisected) were still running, and the faults and
-the comparator's own configuration had not started. The new benches set the run time: the
+It had not ended when this record was written, at 05:44 (123 minutes in), so it has no
+verdict and no wall time here. By then every bench of ``signoff/gumtik.toml`` had printed
+its figures, the agreement bench last (0.85 mV), and the faults and the comparator's own
+configuration were still to run. The new benches set the run time: the
 agreement bench runs 5 converter bisections of 29 cycles and 3 of 13 beside them, and each
 model bench 3 converter bisections of 13 cycles, all started about 60 minutes in, after the
 offset and calibrate runs. The 30-minute aim is missed by a wide margin, and the 120-minute

@@ -226,17 +226,13 @@ Mismatch figures use 30 fixed-seed samples (offset) or 8 (calibrate) at taps 0.1
      - -1.22 to +1.03 mV over 48 runs
      - extracted comparator, calibrate bench
    * - Linearity after calibration, 200 draws, 95th percentile (0.35 LSB)
-     - 0.147 LSB at tt and 0.132 LSB at fast_hot (CI run); 0.148 LSB at slow_cold in a
-       scratch run listed under Model, the CI run's slow_cold figure not yet printed
+     - 0.147 LSB at tt, 0.147 LSB at slow_cold and 0.132 LSB at fast_hot
      - model, on block simulations of the extracted comparator
    * - SNDR near Nyquist, 5th percentile over the draws (24 dB, stretch)
-     - 24.5 dB at tt and 23.7 dB at fast_hot (CI run, below the stretch goal at fast_hot);
-       25.5 dB at slow_cold in the scratch run
+     - 24.5 dB at tt, 25.0 dB at slow_cold and 23.7 dB at fast_hot (below the stretch goal)
      - model, as above
    * - Model against transistor thresholds at tt (2.0 mV)
-     - 0.75 mV over taps 1 to 10 of the CI run, compared with the model from the same
-       run's block figures with the committed code, before the bench printed its figure;
-       taps 11 to 15 not yet bisected
+     - 0.85 mV, the largest of the fifteen taps
      - extracted comparator in the converter, agreement bench, against the model
    * - Calibration time from reset release, 100 MHz (20 us)
      - 1.365 us (137 cycles)
@@ -306,16 +302,11 @@ The agreement bench bisects all fifteen thresholds of the converter at tt with a
 spread of trim codes (0 on tap 1, 15 on tap 15) to 0.25 mV and compares them with the
 model's thresholds for the same codes.
 
-Where the CI run had not printed them yet, the model and agreement figures come from
-scratch runs of the same benches on the extracted comparator. At tt, the 27 C run of
-``make model-drift`` gave 0.147 LSB and 24.5 dB, as the CI run then did. At slow_cold, a
-``signoff sim`` of the model bench gave 0.148 LSB and 25.5 dB once its saved block figures
-were run through the committed model. In both runs the model's trim search still read code 0 first, which the
-design notes (Model and agreement) show to read code 0 up to 4 mV low at slow_cold. The
-agreement figure comes from a ``signoff sim`` of the agreement bench at tt that was stopped
-after taps 1 to 10, whose converter runs settled one cycle instead of five, compared with
-the model's thresholds from the same run's block figures: 1.51 mV at tap 1 (code 0), 1.31 mV
-at tap 2 and within 0.54 mV at taps 3 to 10.
+The model's figures in the results table come from the CI run. Before it, a scratch
+``signoff sim`` of the model bench at slow_cold gave 0.148 LSB and 25.5 dB with the trim
+search still reading code 0 first, against 0.147 LSB and 25.0 dB in the CI run, and a
+stopped scratch run of the agreement bench, whose converter settled one cycle instead of
+five, gave 1.51 mV at tap 1 (code 0) against 0.85 mV in the CI run.
 
 Implementation of gumtik_cal
 ----------------------------
