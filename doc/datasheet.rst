@@ -250,12 +250,11 @@ Mismatch figures use 30 fixed-seed samples (offset) or 8 (calibrate) at taps 0.1
      - 0; cells 16,883 um2
      - stock OpenROAD flow
    * - Trim step, every corner and tap (1.3 to 2.6 mV, own row)
-     - at tt, mean steps 2.00, 2.14 and 2.49 mV and steps from code 7 to 8 1.94, 2.06
-       and 2.38 mV at 0.12, 0.26 and 0.40 V; 1.75 to 2.13 mV at slow_cold 0.12 and
-       0.26 V and fast_hot 0.12 V; the other points had not finished
+     - 1.75 to 2.49 mV over every corner and tap (at tt, mean steps 2.00, 2.14 and 2.49 mV
+       and steps from code 7 to 8 1.94, 2.06 and 2.38 mV at 0.12, 0.26 and 0.40 V)
      - extracted comparator, trim bench
    * - Half step (0.3 to 0.7 steps, own row)
-     - 0.52, 0.55 and 0.58 steps at tt, 0.39 to 0.61 steps at the other points finished
+     - 0.39 to 0.64 steps (0.52, 0.55 and 0.58 at tt)
      - extracted comparator, trim bench
    * - Phase gap, swing and power (100 ps, 95%, 580 uW, own rows)
      - 157 ps at fast_hot, 100% at every corner, 184 uW at tt

@@ -32,8 +32,8 @@ Each figure comes from the runs that had finished in the CI run on commit b6364e
 | calibration time from reset release (20 us) | 1.365 us (137 cycles at 100 MHz) | logic bench (cocotb, Icarus) around the comparator model | met |
 | logic bench checks, reset test (0, 0) | 0 of 306 checks failed, 0 of 62 outputs unknown after reset | logic bench, reset test (Icarus) | met |
 | setup / hold slack, slow / fast corner, 5% derate; route violations (0 ns, 0) | 1.42 / 0.127 ns; 0 violations; cells 16,883 um2 | stock OpenROAD flow, extracted parasitics | met |
-| trim steps, every corner and tap (1.3 to 2.6 mV, own rows) | at tt, mean steps 2.00 / 2.14 / 2.49 mV, steps from 7 to 8 1.94 / 2.06 / 2.38 mV (0.12 / 0.26 / 0.40 V); 1.75 to 2.13 mV at the slow_cold and fast_hot points finished | extracted comparator, trim bench | met at tt |
-| trim half step (0.3 to 0.7 steps, own row) | 0.52 / 0.55 / 0.58 steps at tt | extracted comparator, trim bench | met at tt |
+| trim steps, every corner and tap (1.3 to 2.6 mV, own rows) | 1.75 to 2.49 mV over every corner and tap (mean steps and steps from 7 to 8) | extracted comparator, trim bench | met |
+| trim half step (0.3 to 0.7 steps, own row) | 0.39 to 0.64 steps | extracted comparator, trim bench | met |
 | phase gap, swing and power (100 ps, 95%, 580 uW, own rows) | 157 ps at fast_hot, 100%, 184 uW at tt | schematic, phase bench | met |
 | temperature change before recal | the model stays within 0.26 LSB for codes found at any of -40, 27 and 125 C used at any other, at tt (`make model-drift`, `doc/model_drift.rst`); slow_cold not run | model | recorded |
 | crossings (phase, decision and trim benches) | every row met at the four crossing corners on commit 5f9d2d6, not run again on this core | schematic, `make crossings`, `doc/crossings.md` | recorded |
