@@ -83,10 +83,11 @@ Commit b6364ea
 
 ``bash .ci/run`` was started at 03:41 on a clean clone of this commit, with the shared lock
 beside it and an empty HOME, on 8 cores that nothing else used after its first 20 minutes.
-It had not ended when this record was written, at 05:44 (123 minutes in), so it has no
-verdict and no wall time here. By then every bench of ``signoff/gumtik.toml`` had printed
-its figures, the agreement bench last (0.85 mV), and the faults and the comparator's own
-configuration were still to run. The new benches set the run time: the
+It had not ended when this record was written, at 05:52 (131 minutes in), so it has no
+verdict and no wall time here. Its spec group had ended OPEN after 7208 s, 21 of 22 items
+passed and the one failing, power, on the pending list (the stretch rows offset_sigma_stretch
+and sndr missed at fast_hot, printed only), and the faults and the comparator's own
+configuration were still running. The new benches set the run time: the
 agreement bench runs 5 converter bisections of 29 cycles and 3 of 13 beside them, and each
 model bench 3 converter bisections of 13 cycles, all started about 60 minutes in, after the
 offset and calibrate runs. The 30-minute aim is missed by a wide margin, and the 120-minute
