@@ -75,8 +75,14 @@ export KLAYOUT_PATH
 
 layout: build/gds/gumtik_cmp.gds
 
+# The kit's PyCell library writes its pre-processed modules into the temporary folder
+# under fixed names and deletes them after loading, so two trees building at once
+# (the planted faults) collided in /tmp. Each tree gets a folder of its own.
+LAYOUT_TMP := $(abspath build/layout/tmp)
+
 build/layout/pcells.gds: layout/pcells.py layout/devices.py
-	$(KLAYOUT) -zz -r layout/pcells.py
+	mkdir -p $(LAYOUT_TMP)
+	TMPDIR=$(LAYOUT_TMP) $(KLAYOUT) -zz -r layout/pcells.py
 
 build/gds/gumtik_cmp.gds: build/layout/pcells.gds layout/gumtik_cmp.py layout/devices.py
 	$(PYTHON) layout/gumtik_cmp.py --pcells $< --out $@
@@ -86,7 +92,8 @@ layout-check: build/gds/gumtik_cmp.gds
 	$(PYTHON) layout/rules.py $<
 
 layout-png: build/gds/gumtik_cmp.gds
-	LAYOUT_GDS=$< LAYOUT_PNG=doc/gumtik_cmp_layout.png $(KLAYOUT) -zz -r layout/render.py
+	mkdir -p $(LAYOUT_TMP)
+	TMPDIR=$(LAYOUT_TMP) LAYOUT_GDS=$< LAYOUT_PNG=doc/gumtik_cmp_layout.png $(KLAYOUT) -zz -r layout/render.py
 
 # Magic's extraction of the comparator with its parallel fingers merged, which the
 # converter's benches simulate at a third of the devices

@@ -88,8 +88,9 @@ cload_therm14 therm14 vss 20f
 cload_therm15 therm15 vss 20f
 
 * Solve with KLU, which ran a one-tap bisection about 1.2 times faster than the default
-* solver and found the same threshold.
-.option klu
+* solver and found the same threshold. Keep gear: trapezoidal integration found the same
+* thresholds 1.6 times faster, but stopped the slow_cold ramp with a time step too small.
+.option method=gear klu
 
 .control
 set num_threads=1

@@ -114,6 +114,10 @@ cload_therm15 therm15 vss 20f
 * figures are whole codes, so it runs at the default tolerance.
 .option reltol=1e-3
 
+* Trapezoidal integration, which the other benches use, stopped the slow_cold ramp at
+* 573 ns with a time step too small on vrefh, so the ramp keeps gear, solved with KLU.
+.option method=gear klu
+
 .control
 set num_threads=1
 save v(vin) v(clk) v(xadc.ev) v(d0) v(d1) v(d2) v(d3) v(vdda) i(vvdda) i(vvddd)

@@ -92,3 +92,14 @@ agreement bench runs 5 converter bisections of 29 cycles and 3 of 13 beside them
 model bench 3 converter bisections of 13 cycles, all started about 60 minutes in, after the
 offset and calibrate runs. The 30-minute aim is missed by a wide margin, and the 120-minute
 limit is likely to be passed.
+
+Commit 42aab7d
+--------------
+
+The project's CI ran this commit on landing and failed after 6754 s (exit 2). The part of
+its output on record shows the spec group with the same notes as the run on commit b6364ea
+(the stretch rows offset_sigma_stretch and sndr missed at fast_hot) and the faults group
+failed: trim_bit3_half_weight's build stopped in the kit's PyCell library on a temporary
+file that the other fault's build had deleted (design notes, Comparator layout, Two layout
+builds at once). The comparator's own configuration did not run. The build now gives each
+tree a temporary folder of its own.

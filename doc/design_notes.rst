@@ -296,6 +296,48 @@ Power on the extracted comparator, not met
    charges x and both outputs from vss to vdda every cycle. A compact redraw of the trim's
    step arrays and ns copy and a shorter evb route are the levers left; neither was tried.
 
+Supply charge by interval
+   The charge bench finds the threshold at code 8 as the decision bench does, alternates
+   3 mV above and below it, and splits one comparator's vdda charge over the last two
+   cycles at the phase edges. At tt, 0.26 V the drawn comparator took 676 fC a cycle:
+   378 fC from ev to the cut, 25 fC from the cut to ev's fall, 61 fC until the headers
+   turned on, 150 fC in pre-charge, 56 fC in pre-discharge and 5 fC in the rest. The cut
+   came 0.46 ns after the SR latch output. The schematic took 434 fC, with its cut 0.11 ns
+   after q. The tail carried 167 uA from ev to the cut in both. The trim's share was
+   203 fC drawn and 91 fC on the schematic, with its vdda on a source of its own in a
+   scratch copy of the run deck, because the bench cannot reach a pin inside the
+   comparator. The tail's own current is read on the schematic only, since the
+   extraction renumbers its devices. (``signoff sim`` on a copy of the tree of commit
+   42aab7d, gear integration, like every figure of this entry and the next two.)
+
+Tail cut at the latch's write
+   split_b was pulled down by a 0.15/0.26 um pair and cut driven by a minimum inverter,
+   against 8.6 fF of wiring on split_b and 6.2 fF on cut beside the 8 um switch's gate.
+   On the schematic at slow_cold, 0.40 V split_b fell slowly enough that the inverter
+   took 0.3 ns to raise cut. The pair is now 0.5/0.13 um and the inverter 1.2/0.3 um. On
+   the schematic the cut comes 0.02 to 0.07 ns after q at every corner and both end taps
+   (charge bench, 3 mV either side), and the outputs stand at 0.88 and 0.02 V when it
+   does. The decision at slow_cold went from 1.277 to 1.292 ns at 0.12 V (schematic) and
+   from 1.778 to 1.793 ns at 0.40 V (extracted), because the larger pair loads the
+   outputs. The offset sigma at tt, 0.12 V was 2.94 against 2.91 mV (30 samples,
+   schematic). Redrawn, the comparator's charge at tt fell from 676 to 638 fC a cycle, but
+   the cut still comes 0.17 ns after q at tt and 0.24 to 0.25 ns at slow_cold, 0.40 V and
+   fast_hot, 0.12 V (extracted). split_b's wiring sets the rest: a 2.4 um inverter gave
+   0.15 ns at tt, because split_b then fell later, and a 0.8 um pair (scratch edit of the
+   extraction, not drawn) gave 0.105 ns at tt and 0.13 to 0.155 ns at slow_cold, 0.40 V
+   with the decision at 1.809 ns. A shorter split_b track is the lever left. After the
+   faster cut, x falls about 0.09 V in the next nanosecond at slow_cold, and vin at the
+   comparator's own pin moves by up to -0.18 mV, against 0.05 mV before (schematic, one
+   comparator cut); the converter's figure for this comes from the kick row, not run yet.
+
+Late threshold at slow_cold, 0.40 V on the schematic
+   The decision and charge benches give no figure on the schematic at slow_cold, 0.40 V,
+   with the old cut and the new one alike. The first two search cycles decide below at
+   +8 mV, later ones above down to +5 mV, so the threshold drifts by more than 3 mV over
+   the first 40 ns. Started 40 ns later, in a scratch copy of the run deck, the search
+   settles at 4.06 mV, and the decision takes 1.527 ns with the old cut and 1.545 ns with
+   the new. The drawn comparator passes as the bench stands. The cause was not found.
+
 Offset sigma on the extracted comparator, met
    The first whole run on the drawn comparator with the core of Tail cut once the outputs
    split gave 5.40, 5.30 and 6.82 mV at 0.12 V (tt, slow_cold, fast_hot; CI run on the
@@ -695,6 +737,16 @@ Lumped junction on one device
    and drain are the same net, first a trim finger and now an input pair end dummy. It
    appears to be counted a second time and costs about 0.3 ns at slow_cold.
 
+Two layout builds at once
+   The landing CI run of commit 42aab7d failed after 6754 s in the faults group: the
+   build of trim_bit3_half_weight stopped in the kit's PyCell library with FileNotFoundError
+   on /tmp/via_stack_code_pre.py. The library writes each pre-processed PCell module into
+   the temporary folder under a fixed name and deletes it after loading, and two planted
+   faults rebuild the layout in their own copies at the same time, so one build deleted the
+   other's file. ``make layout`` now runs KLayout with TMPDIR set to build/layout/tmp of its
+   own tree. Two copies of the tree building the PCells at once then both finished (scratch
+   run, both ``make build/layout/pcells.gds`` started together).
+
 Phase generator, SR latch and encoder
 -------------------------------------
 
@@ -894,6 +946,45 @@ decision bench finds its threshold in 8 steps over +-16 mV and the calibrate ben
 steps over +-6 mV. A calibrate run at tt still takes about 90 s, most of it the 26 cycles
 of the calibration itself. These figures come from ``signoff sim`` runs on a machine shared
 with other simulations, so they carry some spread.
+
+Trapezoidal integration
+   The benches ran with method=gear. Each run was rerun by hand with method=trap, all else
+   the same (schematic of the blocks around the extracted comparator, ngspice's own
+   analysis time, one core each):
+
+   - offset at tt, 0.12 V, sample 1: the same threshold in 25.8 s against 34.0 s. Gear at
+     reltol=1e-3 took 15.3 s, but over all 60 samples at tt (signoff sim) it moved 27
+     thresholds by 0.25 to 0.75 mV against reltol=1e-4, while reltol=1e-5 gave the
+     reltol=1e-4 figures on the three samples that moved most; the threshold benches keep
+     reltol=1e-4. Six samples rerun with trap, those three among them, kept their
+     thresholds.
+   - offset at fast_hot, 0.12 V, all 30 samples (signoff sim): every threshold the same
+     as in the CI run on commit b6364ea, sigma 3.78 mV.
+   - calibrate at fast_hot, 0.12 V, 8 samples: the same codes, and the same residual in
+     7 of 8 (one moved by one bisection step, 0.19 mV).
+   - decision at slow_cold, 0.40 V: 1.788 ns against 1.778 ns, in 56 s against 79 s.
+   - trim at slow_cold, 0.40 V: steps 2.017 and 2.063 mV against 2.008 and 2.125 mV, half
+     step 0.55 against 0.50 steps (one bisection step of 0.0625 mV).
+   - the model bench's converter bisection at tap 8, tt, 13 cycles: the same threshold
+     (-6.625 mV from the tap) in 548 s against 872 s.
+
+   - the ramp at slow_cold: trap stopped at 572.7 ns with a time step too small on vrefh,
+     with KLU and without it. Gear with KLU gave the same 67 codes and 1.0729 mW as the CI
+     run's gear ramp, in 1983 s of analysis on a machine shared with seven other runs.
+   - the ramp at tt with trap and KLU: the same codes, but 1.431 mW against 1.415 mW.
+   - the model bench's converter bisections at tap 1 with trap and KLU, slow_cold and
+     fast_hot: the same thresholds as the CI run's (-2.625 and -9.875 mV from the tap).
+
+   Every configuration now runs with method=trap reltol=1e-4, and the converter's decks
+   (ramp, agreement, and the model bench's bisections, which use the agreement deck) set
+   gear with KLU themselves: a converter run that stops on its time step would fail the
+   row, and trap stopped one of the two ramps it ran.
+
+Agreement runs split finer
+   The agreement bench now splits its 15 taps over 8 converter runs of 21 cycles (two taps
+   each, one run with tap 8 alone) instead of 5 runs of 29. That is 168 conversions in all
+   against 145, but its longest run, which starts about an hour into the CI run and ends it,
+   is 8 conversions shorter.
 
 Order of the runs in CI
    Moving the agreement and model benches ahead of the offset bench in
