@@ -19,7 +19,7 @@ let t_edge = 12n
 let t_read = 19n
 let sign = 1
 save v(xsr.set_b) v(xsr.reset_b) v(q) v(ev) v(srl) v(vdda) v(vddd) v(vin) v(tap)
-+ v(tap_source) v(xcmp.g1) v(xcmp.g2) i(vvdda_dut)
++ v(tap_source) v(xcmp.g1) v(xcmp.g2) v(xcmp.cut) i(vvdda_dut)
 stop when time > $&t_read
 * The print step also caps ngspice's time step. 100 ps gave the thresholds of 20 ps
 * within 0.1 mV at about 60% of the time.
@@ -81,6 +81,8 @@ else
   let half_a = v(vdda)[length(v(vdda)) - 1] / 2
   let half_d = v(vddd)[length(v(vddd)) - 1] / 2
   let worst = 0
+  let tail_sum = 0
+  let uncut = 0
   let index = 1
   while index le 4
     let edge = const.t_edge - 10n * (4 - index)
@@ -102,6 +104,19 @@ else
     meas tran tap_at_ev find tap_error at=$&t_ev
     meas tran input_at_q find input_error at=$&t_q
     meas tran tap_at_q find tap_error at=$&t_q
+
+    * average the supply from ev to the cut, while the tail conducts
+    let t_cut = 0
+    meas tran t_cut when v(xcmp.cut)=$&half_a rise=1 from=$&t_ev to=$&t_srl
+    if t_cut le t_ev
+      let uncut = index
+      let t_cut = t_srl
+    end
+    let tail = 0
+    meas tran tail avg i(vvdda_dut) from=$&t_ev to=$&t_cut
+    let tail_ua = -1e6 * tail
+    let tail_sum = tail_sum + tail_ua
+    let cut_ns = 1e9 * (t_cut - t_q)
     let t_settled = t_q + 0.5n
     let t_end = t_srl - 0.1n
     meas tran supply avg i(vvdda_dut) from=$&t_settled to=$&t_end
@@ -111,16 +126,22 @@ else
     let vin_q_mv = 1000 * input_at_q
     let tap_q_mv = 1000 * tap_at_q
     let delay_ns = 1e9 * delay
-    echo "cycle $&index: decision $&delay_ns ns; gate minus source at ev $&vin_ev_mv and $&tap_ev_mv mV, at q $&vin_q_mv and $&tap_q_mv mV; static current $&static_ua uA"
+    echo "cycle $&index: decision $&delay_ns ns; gate minus source at ev $&vin_ev_mv and $&tap_ev_mv mV, at q $&vin_q_mv and $&tap_q_mv mV; tail $&tail_ua uA, cut $&cut_ns ns after q; static current $&static_ua uA"
     let index = index + 1
   end
 
   let decision_ns = worst * 1e9
   let threshold_mv = 1000 * const.middle
-  let tail_current_ua = static_ua
+  let tail_current_ua = tail_sum / 4
+  let cut_current_ua = static_ua
   echo "decision_ns = $&decision_ns"
   echo "threshold_mv = $&threshold_mv"
-  echo "tail_current_ua = $&tail_current_ua"
+  if uncut gt 0
+    echo "decision: the tail was not cut before srl fell in timed cycle $&uncut, no tail current"
+  else
+    echo "tail_current_ua = $&tail_current_ua"
+  end
+  echo "cut_current_ua = $&cut_current_ua"
 end
 .endc
 

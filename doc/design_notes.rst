@@ -591,6 +591,33 @@ Converter thresholds below their taps
    moved the threshold by only 1 mV. The calibration cannot see this term, because cal puts
    the tap on both gates. The fix is open.
 
+Input kick against the source, candidates
+   A scratch deck held the converter's input 1 mV below tap 1, 8 or 15 through 50 ohm
+   (tt, code 8; scratch decks and ``signoff sim`` on a copy of the tree of commit 42aab7d,
+   gear integration) and read vin against its source and the difference of the two gate
+   errors where that tap's outputs last sat within 5 mV before parting. The drawn
+   comparator gave 7.0 / 3.5 / -1.2 mV on vin and 9.6 / 4.5 / -0.1 mV between the gates
+   at taps 1 / 8 / 15; the schematic 17.2 / 4.9 / -0.6 and 21.3 / 6.0 / -0.8 mV, since
+   there the latch starts 225 ps after ev at tap 1, on the kick's peak. x rises about
+   0.85 V at 12 V/ns just before ns falls, and both gates jump 20 to 40 mV. At tap 8 on
+   the schematic, the source at 0 / 50 / 100 ohm gave 0.0 / 4.9 / 23.6 mV on vin at that
+   instant.
+
+   On the schematic: the tail-node capacitor at 20 fF gave 13.3 / 3.6 / -0.6 mV on vin,
+   with x still rising at 12 V/ns. A 2.5 fF cmim from each output to the other side's
+   gate gave 15.7 mV at tap 1 and was dropped. PMOS capacitors from the tail node onto
+   each gate, which falls about 0.16 V as x rises, gave 5.4 / 0.0 / 3.4 mV at 1 x 1 um
+   and 1.0 / -0.6 / 0.0 mV at 2 x 1 um, with decisions of 1.27 / 1.55 ns at slow_cold,
+   0.12 / 0.40 V. Bisected, the converter's thresholds moved from -11.2 / -5.8 / -1.3 mV
+   to -3.2 / +0.3 / +3.7 mV from the resting taps: the tail node's fall is nearly the
+   same at every tap, so it acts as a fixed charge and reverses the spread. trk's rise
+   also lifts the tail node 50 mV above vdda through these capacitors, and vin sat up to
+   1.4 mV low at ev (2.6 mV at 100 ohm). Not kept. The instantaneous error ranked that
+   candidate best and missed its +3.7 mV at tap 15, so candidates are judged by bisected
+   thresholds from here on. A compensation that follows each comparator's input-side
+   conduction, on a node held firmly during track, is still open; part of the shift comes
+   later, while the other comparators' outputs swing on their input devices' drains.
+
 Waveforms at slow_cold
    The decision bench at slow_cold, 0.40 V, was rerun with the gates, x, ns, the outputs,
    the SR latch and every phase line saved (scratch copy of the bench, schematic). Every
@@ -746,6 +773,63 @@ Two layout builds at once
    other's file. ``make layout`` now runs KLayout with TMPDIR set to build/layout/tmp of its
    own tree. Two copies of the tree building the PCells at once then both finished (scratch
    run, both ``make build/layout/pcells.gds`` started together).
+
+Tail bias
+---------
+
+The figures in this section come from ``signoff sim`` on a copy of the tree of commit
+42aab7d with gear integration (decision and trim benches on the extracted comparator, the
+bias on its schematic) and from scratch decks, as marked. The threshold-referenced source
+below is a first cut kept outside the product: it misses the 1.25 aim and leaves the trim
+step at tt, 0.40 V within 0.05 mV of its limit.
+
+Resistor-fed leg over corners
+   The leg gives (vdda - VSG)/R, so the tail carried 1.65 and 2.50 times its slow_cold
+   current at tt and fast_hot at the 0.12 V tap, and 2.13 and 3.59 times at 0.40 V (tail
+   device current from ev to the cut, read through an ammeter in a scratch copy of the
+   decision bench's run deck). The comparator's supply over the same window gave 1.63,
+   2.31, 1.98 and 3.12. The decision bench now prints that supply average as
+   tail_current_ua and the current after the cut as cut_current_ua; it used to print the
+   latter under the first name.
+
+Threshold-referenced source, first sizing
+   An NMOS VGS across 100 kohm of rppd, its current mirrored by a weak-inversion PMOS pair
+   into the reference device, and a sink of sixteen reference-width devices copying it
+   into the tails' diode (two of the tail's fingers). With the tails' diode in the resistor
+   branch and 1 um channels, the follower and mirror starved at slow_cold: follow sat at
+   1.03 V of 1.08 V, which alone raised the tt ratio from 0.90 to 1.20 (DC, scratch deck).
+   A tail at rest carries 1.11 and 0.95 times its slow_cold current at tt and fast_hot
+   (DC, bias with one tail, schematic), and the bias draws 17.2 uA at tt.
+
+Slow start after a 1 ns supply ramp
+   The ramp lifts the mirror gate with vdda and leaves the loop near zero current, and vbp
+   took 130 ns to settle within 5 mV at slow_cold (the leg: 88 ns). A 0.38 pF cmim from the
+   mirror gate to vss and 20 kohm of rppd between ref and the sink's gate bring it to 105,
+   66 and 62 ns at slow_cold, tt and fast_hot (scratch deck, bias with the 15 tails). A
+   0.15/20 um PMOS diode from vbp to follow starts the loop from zero current and leaks
+   5 nA once running at fast_hot. A start-up deck (100 us supply ramp, and a start from the
+   zero-current state at full supply) gave 16.7, 17.2 and 13.9 uA at slow_cold, tt and
+   fast_hot; with the start-up device removed the zero-current run stays at 4 pA at
+   slow_cold, while at tt and fast_hot leakage starts the loop within 120 us.
+
+Trim step where the tail fell
+   With fourteen sink devices the trim step at tt, 0.40 V was 2.63 mV against 2.6 mV
+   (2.49 mV with the leg). Sixteen raise the tails 14% at every corner and give 2.55 mV
+   there, 1.94 mV at slow_cold, 0.40 V and 2.52 mV at fast_hot, 0.40 V. decision_time at
+   slow_cold is 1.46 and 1.75 ns at 0.12 and 0.40 V.
+
+Tail kick on vbp, not met
+   In the decision bench the tail carries 1.46 and 1.52 times its slow_cold current at tt
+   and fast_hot at 0.12 V, and 2.02 and 2.50 times at 0.40 V, against 1.25. At ev the
+   tails pull vbp down 45, 59 and 82 mV at slow_cold, tt and fast_hot, and vbp recovers
+   only about 1 mV/ns, so between decisions it rests 21 to 41 mV above its DC value and
+   decides 23 to 42 mV below it. Near weak inversion at tt and fast_hot this puts the tail
+   18% and 43% above its DC current, and 10% below it at slow_cold. At 0.40 V the slow_cold
+   tail works in triode (69 uA against 120 uA at 0.12 V), which no bias can offset. A
+   2.4 pF hold capacitor in place of 0.6 pF (first sizing, fast_hot, 0.12 V) slowed
+   settling so that the tail still fell from 185 to 170 uA over the timed cycles; it was
+   not kept. The levers left are a lower impedance on vbp during ev, and a trim step that
+   keeps its margin where the tail falls.
 
 Phase generator, SR latch and encoder
 -------------------------------------
