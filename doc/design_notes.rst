@@ -1046,6 +1046,10 @@ Trapezoidal integration
      as in the CI run on commit b6364ea, sigma 3.78 mV.
    - calibrate at fast_hot, 0.12 V, 8 samples: the same codes, and the same residual in
      7 of 8 (one moved by one bisection step, 0.19 mV).
+   - offset and calibrate at slow_cold, both taps (signoff sim): 59 of 60 thresholds the
+     same, one 0.25 mV apart; 11 of 16 calibrations the same, four one bisection step
+     (0.19 mV) apart, and one took code 9 where gear took code 8 (residual 1.03 against
+     -0.28 mV), a sample near the boundary between two codes.
    - decision at slow_cold, 0.40 V: 1.788 ns against 1.778 ns, in 56 s against 79 s.
    - trim at slow_cold, 0.40 V: steps 2.017 and 2.063 mV against 2.008 and 2.125 mV, half
      step 0.55 against 0.50 steps (one bisection step of 0.0625 mV).
