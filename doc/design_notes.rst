@@ -314,14 +314,14 @@ Tail cut at the latch's write
    split_b was pulled down by a 0.15/0.26 um pair and cut driven by a minimum inverter,
    against 8.6 fF of wiring on split_b and 6.2 fF on cut beside the 8 um switch's gate.
    On the schematic at slow_cold, 0.40 V split_b fell slowly enough that the inverter
-   took 0.3 ns to raise cut. The pair is now 0.5/0.13 um and the inverter 1.2/0.3 um. On
-   the schematic the cut comes 0.02 to 0.07 ns after q at every corner and both end taps
-   (charge bench, 3 mV either side), and the outputs stand at 0.88 and 0.02 V when it
-   does. The decision at slow_cold went from 1.277 to 1.292 ns at 0.12 V (schematic) and
+   took 0.3 ns to raise cut. The pair was made 0.5/0.13 um and the inverter 1.2/0.3 um. On
+   the schematic the cut came 0.02 to 0.07 ns after q at every corner and both end taps
+   (charge bench, 3 mV either side), and the outputs stood at 0.88 and 0.02 V when it
+   did. The decision at slow_cold went from 1.277 to 1.292 ns at 0.12 V (schematic) and
    from 1.778 to 1.793 ns at 0.40 V (extracted), because the larger pair loads the
    outputs. The offset sigma at tt, 0.12 V was 2.94 against 2.91 mV (30 samples,
    schematic). Redrawn, the comparator's charge at tt fell from 676 to 638 fC a cycle, but
-   the cut still comes 0.17 ns after q at tt and 0.24 to 0.25 ns at slow_cold, 0.40 V and
+   the cut still came 0.17 ns after q at tt and 0.24 to 0.25 ns at slow_cold, 0.40 V and
    fast_hot, 0.12 V (extracted). split_b's wiring sets the rest: a 2.4 um inverter gave
    0.15 ns at tt, because split_b then fell later, and a 0.8 um pair (scratch edit of the
    extraction, not drawn) gave 0.105 ns at tt and 0.13 to 0.155 ns at slow_cold, 0.40 V
@@ -329,6 +329,21 @@ Tail cut at the latch's write
    faster cut, x falls about 0.09 V in the next nanosecond at slow_cold, and vin at the
    comparator's own pin moves by up to -0.18 mV, against 0.05 mV before (schematic, one
    comparator cut); the converter's figure for this comes from the kick row, not run yet.
+
+   Taken back out after the CI run on commit 00d2462 (``bash .ci/run`` on a clean clone,
+   stopped after 85 minutes, extracted, trapezoidal integration), whose offset bench gave
+   sigmas of 3.60 / 3.11, 3.14 / 3.23 and 4.74 / 3.82 mV at 0.12 / 0.40 V (tt, slow_cold,
+   fast_hot; 30 samples) against 2.65 / 2.38, 2.39 / 3.10 and 3.78 / 3.08 mV before, so
+   fast_hot, 0.12 V missed the 4 mV limit. Every point rose, by 4 to 36%, while
+   one sample of 30 carries about 13% of sampling spread; and the earlier, faster cut
+   inverter (Sample draws follow the extracted device order) had raised the fast_hot sigma
+   the same way. The offset bench bisects down to 0.25 mV of overdrive, far below the 3 mV
+   at which the early cut was checked, so a cut that opens the tail while a slow split is
+   still forming most likely biases the decision; that was not isolated in a run. The same
+   CI run gave 1.353 mW on the typical ramp (1.415 mW before), 1.038 and 1.838 mW at
+   slow_cold and fast_hot, decision times of 1.517 / 1.810 ns at slow_cold, and residuals
+   of -1.41 to +1.03 mV. A cut for the tail must be judged by the offset bench at every
+   corner, not only at 3 mV of overdrive.
 
 Late threshold at slow_cold, 0.40 V on the schematic
    The decision and charge benches give no figure on the schematic at slow_cold, 0.40 V,

@@ -52,10 +52,10 @@ DEVICES = [
 
     # split detector and cut drive
     ("xsplp", "pmos", 0.3, 0.13, 1, "split_b", "evd", "vdda"),
-    ("xspl1", "nmos", 0.5, 0.13, 1, "split_b", "outp", "outn"),
-    ("xspl2", "nmos", 0.5, 0.13, 1, "split_b", "outn", "outp"),
-    ("xcutp", "pmos", 1.2, 0.13, 1, "cut", "split_b", "vdda"),
-    ("xcutn", "nmos", 0.3, 0.13, 1, "cut", "split_b", "vss"),
+    ("xspl1", "nmos", 0.15, 0.26, 1, "split_b", "outp", "outn"),
+    ("xspl2", "nmos", 0.15, 0.26, 1, "split_b", "outn", "outp"),
+    ("xcutp", "pmos", 0.3, 0.13, 1, "cut", "split_b", "vdda"),
+    ("xcutn", "nmos", 0.15, 0.13, 1, "cut", "split_b", "vss"),
 ]
 
 # Trim, local copy of ns and the middle node reset
@@ -179,7 +179,7 @@ ARRAYS = {
     "pair_high": pair_row("xmp2", "xmp1"),
     "latch": latch("xmn1", "xmn2", "ns", "nmos", 2),
     "pmos_latch": latch("xmq1", "xmq2", "xq", "pmos", 2),
-    "split": dict(type="nmos", finger_w=0.5, l=0.13, strips=["outn", "split_b", "outp"],
+    "split": dict(type="nmos", finger_w=0.15, l=0.26, strips=["outn", "split_b", "outp"],
                   gates=[("xspl1", "outp"), ("xspl2", "outn")]),
     "steps_p": step_array("p"),
     "steps_n": step_array("n"),

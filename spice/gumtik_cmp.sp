@@ -72,14 +72,14 @@ xmq2 outp outn xq vdda sg13_lv_pmos w=2u l=0.13u
 xqs xq rel_b x vdda sg13_lv_pmos w=2u l=0.13u          ; release switch, open through sensing
 
 * detect the split and cut the tail
-* split_b falls once either output exceeds the other by an NMOS threshold, as the SR
-* latch's sense node does, and cut then opens the tail. The outputs keep their levels on
+* split_b falls once either output exceeds the other by an NMOS threshold, a little after
+* the SR latch has written, and cut then opens the tail. The outputs keep their levels on
 * their own capacitance until ev falls.
 xsplp split_b evd vdda vdda sg13_lv_pmos w=0.3u l=0.13u    ; recharged while ev is low
-xspl1 split_b outp outn vss sg13_lv_nmos w=0.5u l=0.13u    ; falls within 0.04 ns of the SR latch's sense node at slow_cold, schematic
-xspl2 split_b outn outp vss sg13_lv_nmos w=0.5u l=0.13u
-xcutp cut split_b vdda vdda sg13_lv_pmos w=1.2u l=0.13u   ; 8u gate within 0.15 ns of split_b at slow_cold, where 0.3u took 0.3 ns
-xcutn cut split_b vss vss sg13_lv_nmos w=0.3u l=0.13u    ; a quarter of the pull-up, so cut rises early in split_b's fall
+xspl1 split_b outp outn vss sg13_lv_nmos w=0.15u l=0.26u   ; slow on purpose, a faster pair raised the offset; 0.45 ns after q drawn, tt
+xspl2 split_b outn outp vss sg13_lv_nmos w=0.15u l=0.26u
+xcutp cut split_b vdda vdda sg13_lv_pmos w=0.3u l=0.13u   ; minimum, one 8u gate to drive
+xcutn cut split_b vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * trim the threshold
 xtrim vdda vss outp outn half trim0 trim1 trim2 trim3 ev az gumtik_trim
