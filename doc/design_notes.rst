@@ -1083,11 +1083,12 @@ Trapezoidal integration
    gear with KLU themselves: a converter run that stops on its time step would fail the
    row, and trap stopped one of the two ramps it ran.
 
-Agreement runs split finer
-   The agreement bench now splits its 15 taps over 8 converter runs of 21 cycles (two taps
-   each, one run with tap 8 alone) instead of 5 runs of 29. That is 168 conversions in all
-   against 145, but its longest run, which starts about an hour into the CI run and ends it,
-   is 8 conversions shorter.
+Agreement runs split finer, not kept
+   Splitting the agreement bench's 15 taps over 8 converter runs of 21 cycles instead of 5
+   runs of 29 shortens its longest run by 8 conversions but adds 23 conversions in all. In
+   the CI run on commit 00d2462 the model and agreement benches started 63 minutes in and
+   ran about 40 processes on 8 cores at once (load average 22 to 25), so the extra
+   conversions cost more than the shorter run saved, and the bench is back at 5 runs.
 
 Order of the runs in CI
    Moving the agreement and model benches ahead of the offset bench in

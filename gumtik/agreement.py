@@ -18,7 +18,7 @@ CONVERTER = ROOT / "spice" / "gumtik_adc.sp"
 TAPS = 15
 SPREAD = [0, 11, 4, 13, 6, 9, 2, 8, 7, 14, 1, 12, 5, 3, 15]
 JOBS = 3
-CONVERTER_JOBS = 8
+CONVERTER_JOBS = 5
 BOUND_MV = 31.8
 POLL_SECONDS = 10
 
