@@ -103,3 +103,34 @@ failed: trim_bit3_half_weight's build stopped in the kit's PyCell library on a t
 file that the other fault's build had deleted (design notes, Comparator layout, Two layout
 builds at once). The comparator's own configuration did not run. The build now gives each
 tree a temporary folder of its own.
+
+Commit 00d2462
+--------------
+
+``bash .ci/run`` was started at 10:23 on a clean clone of this commit, with the shared lock
+beside it and an empty HOME, on 8 cores that nothing else used. It was stopped after 85
+minutes, before its verdict, because its offset bench had already missed a limit: with the
+faster tail cut of that commit the offset sigma at fast_hot, 0.12 V was 4.74 mV against
+4 mV (design notes, Tail cut at the latch's write), and the cut was taken back out. Its
+figures are not used elsewhere. What it showed of the run time:
+
+.. list-table:: Runs of the stopped CI run
+   :header-rows: 1
+
+   * - Runs
+     - Wall time
+   * - ramp at tt, slow_cold and fast_hot (gear with KLU)
+     - 2779, 2738 and 2725 s
+   * - 180 offset samples (trapezoidal)
+     - about 60 s each, all started within 45 minutes
+   * - 48 calibrate runs
+     - 263 s each on average, the last started 61 minutes in
+   * - model and agreement benches
+     - started 63 minutes in; at 85 minutes none of their converter bisections had ended
+
+Each offset sample took about 60 s under full load against 26 to 35 s on an idle machine,
+so the cores deliver about half their idle speed when all eight run. At the stop, the
+model and agreement benches ran about 40 processes at once (load average 22 to 25). The
+run would have taken well over 120 minutes: the converter bisections of the model and
+agreement benches, about 330 conversions at one to two minutes each under load, are about
+half of the whole run's work.
