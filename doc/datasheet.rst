@@ -262,6 +262,12 @@ Mismatch figures use 30 fixed-seed samples (offset) or 8 (calibrate) at taps 0.1
    * - Comparator layout
      - 0 DRC errors, LVS match, 8050 um2
      - extracted layout
+   * - Tail cut after the SR latch output, tt, 0.26 V (0.15 ns, own row)
+     - 0.45 ns (not met); the cut never comes before the output (0.44 ns at the earliest)
+     - extracted comparator, charge bench (``signoff sim`` on the tree of commit a0efa3f)
+   * - Comparator vdda charge a cycle, tt, 0.26 V (400 fC, own row)
+     - 679 fC (not met): 379 fC from ev to the cut, 150 fC in pre-charge
+     - extracted comparator, charge bench (as above)
 
 Temperature
 -----------

@@ -38,6 +38,8 @@ Each figure comes from the runs that had finished in the CI run on commit b6364e
 | temperature change before recal | the model stays within 0.26 LSB for codes found at any of -40, 27 and 125 C used at any other, at tt (`make model-drift`, `doc/model_drift.rst`); slow_cold not run | model | recorded |
 | crossings (phase, decision and trim benches) | every row met at the four crossing corners on commit 5f9d2d6, not run again on this core | schematic, `make crossings`, `doc/crossings.md` | recorded |
 | comparator layout: DRC, LVS, extraction, LU.b and wide-metal spacing | 0 errors, match, passes, no violation; 8050 um2 | extracted layout, `signoff/gumtik_cmp.toml` and `make layout-check` | met |
+| tail cut after the SR latch output, tt (0.15 ns, own row) | 0.45 ns | extracted comparator, charge bench, `signoff sim` on the tree of commit a0efa3f | missed, pending |
+| one comparator's vdda charge a cycle, tt (400 fC, own row) | 679 fC | as above | missed, pending |
 
 The calibrate bench builds the logic with 3 votes a bit instead of 31, because transistors are noiseless in a transient; the logic bench runs the 31-vote search around the comparator model with noise. The comparator's noise is an estimate from .noise (0.64 mV at tt), because ngspice has no periodic noise analysis. The curves are in `doc/`: the comparator's offset with and without pre-discharge on the same seeds (`offset_histogram.png`), decision time against overdrive (`decision_overdrive.png`), the model's DNL and INL (`model_linearity.png`), and the layout (`gumtik_cmp_layout.png`). The transfer curve in `doc/transfer_tt.png` was made on the first-cut comparator and is not regenerated.
 
@@ -72,7 +74,7 @@ You need the tools of the chip machine: ngspice 45, Icarus Verilog, Yosys, OpenR
 | `spice/` | one subcircuit a file: ladder, bias, comparator, trim, phase generator, encoder (with the SR latch), and the converter `gumtik_adc` |
 | `layout/` | the comparator's layout script, the kit PCells it uses, and the LU.b and wide-metal rule check |
 | `rtl/` | the calibration logic `gumtik_cal` |
-| `benches/` | ngspice testbenches: ramp, offset, decision, trim, calibrate, phase, the converter's bisection for the agreement bench, and the curve benches, with the single-comparator set-up they share; the logic bench (cocotb) and the reset test of the calibration logic |
+| `benches/` | ngspice testbenches: ramp, offset, decision, trim, calibrate, phase, charge, the converter's bisection for the agreement bench, and the curve benches, with the single-comparator set-up they share; the logic bench (cocotb) and the reset test of the calibration logic |
 | `gumtik/` | Python code that turns a bench record into codes, thresholds, DNL and INL; the model of the converter (`model.py`) with its bench, the agreement bench and the temperature-change run; the finger merge of the extracted netlist; the datasheet plots |
 | `flow/` | the OpenROAD flow configuration and script for the calibration logic |
 | `sizing/` | the gm/ID and delay table generator |
