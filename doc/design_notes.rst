@@ -1090,6 +1090,15 @@ Agreement runs split finer, not kept
    ran about 40 processes on 8 cores at once (load average 22 to 25), so the extra
    conversions cost more than the shorter run saved, and the bench is back at 5 runs.
 
+Kick bisections in one run
+   The model bench now bisects its three kick taps one after another in one converter run,
+   which shares the five settling cycles: 29 conversions against 39 for a run a tap. On the
+   tree of commit 6e7a02e (``signoff sim`` of the model bench at each corner, extracted)
+   the thresholds came out the same as in single-tap runs or one bisection step (0.25 mV)
+   apart where one was at hand, and the model gave 0.148, 0.146 and 0.133 LSB and 24.5,
+   25.0 and 23.7 dB at tt, slow_cold and fast_hot, against 0.147, 0.147 and 0.132 LSB and
+   24.5, 25.0 and 23.7 dB in the CI run on commit b6364ea.
+
 Order of the runs in CI
    Moving the agreement and model benches ahead of the offset bench in
    signoff/gumtik.toml did not change when they started: in the CI run on commit b6364ea

@@ -183,11 +183,13 @@ def report(figures, result, sndr):
 
 
 def kick_runner():
-    """Converter thresholds at code 8 on the kick taps, one run a tap."""
+    """Converter thresholds at code 8 on the kick taps, one after another in one run."""
     from .agreement import measure
 
+    # One run shares its five settling cycles among the three taps: 29 conversions
+    # against 39 for a run a tap, whose extra processes only queued on a full machine.
     def thresholds(folder, tap_numbers):
-        return measure([8] * 15, folder, len(tap_numbers), taps=list(tap_numbers))
+        return measure([8] * 15, folder, 1, taps=list(tap_numbers))
     return thresholds
 
 
