@@ -81,7 +81,7 @@ else
   let half_a = v(vdda)[length(v(vdda)) - 1] / 2
   let half_d = v(vddd)[length(v(vddd)) - 1] / 2
   let worst = 0
-  let tail_sum = 0
+  let supply_sum = 0
   let uncut = 0
   let index = 1
   while index le 4
@@ -105,17 +105,17 @@ else
     meas tran input_at_q find input_error at=$&t_q
     meas tran tap_at_q find tap_error at=$&t_q
 
-    * average the supply from ev to the cut, while the tail conducts
+    * average the comparator's supply from ev to the cut, while the tail conducts
     let t_cut = 0
     meas tran t_cut when v(xcmp.cut)=$&half_a rise=1 from=$&t_ev to=$&t_srl
     if t_cut le t_ev
       let uncut = index
       let t_cut = t_srl
     end
-    let tail = 0
-    meas tran tail avg i(vvdda_dut) from=$&t_ev to=$&t_cut
-    let tail_ua = -1e6 * tail
-    let tail_sum = tail_sum + tail_ua
+    let supply_to_cut = 0
+    meas tran supply_to_cut avg i(vvdda_dut) from=$&t_ev to=$&t_cut
+    let supply_ua = -1e6 * supply_to_cut
+    let supply_sum = supply_sum + supply_ua
     let cut_ns = 1e9 * (t_cut - t_q)
     let t_settled = t_q + 0.5n
     let t_end = t_srl - 0.1n
@@ -126,20 +126,20 @@ else
     let vin_q_mv = 1000 * input_at_q
     let tap_q_mv = 1000 * tap_at_q
     let delay_ns = 1e9 * delay
-    echo "cycle $&index: decision $&delay_ns ns; gate minus source at ev $&vin_ev_mv and $&tap_ev_mv mV, at q $&vin_q_mv and $&tap_q_mv mV; tail $&tail_ua uA, cut $&cut_ns ns after q; static current $&static_ua uA"
+    echo "cycle $&index: decision $&delay_ns ns; gate minus source at ev $&vin_ev_mv and $&tap_ev_mv mV, at q $&vin_q_mv and $&tap_q_mv mV; supply $&supply_ua uA from ev to the cut, cut $&cut_ns ns after q; static current $&static_ua uA"
     let index = index + 1
   end
 
   let decision_ns = worst * 1e9
   let threshold_mv = 1000 * const.middle
-  let tail_current_ua = tail_sum / 4
+  let supply_to_cut_ua = supply_sum / 4
   let cut_current_ua = static_ua
   echo "decision_ns = $&decision_ns"
   echo "threshold_mv = $&threshold_mv"
   if uncut gt 0
-    echo "decision: the tail was not cut before srl fell in timed cycle $&uncut, no tail current"
+    echo "decision: the tail was not cut before srl fell in timed cycle $&uncut, no supply figure to the cut"
   else
-    echo "tail_current_ua = $&tail_current_ua"
+    echo "supply_to_cut_ua = $&supply_to_cut_ua"
   end
   echo "cut_current_ua = $&cut_current_ua"
 end

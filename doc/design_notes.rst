@@ -803,9 +803,11 @@ Resistor-fed leg over corners
    current at tt and fast_hot at the 0.12 V tap, and 2.13 and 3.59 times at 0.40 V (tail
    device current from ev to the cut, read through an ammeter in a scratch copy of the
    decision bench's run deck). The comparator's supply over the same window gave 1.63,
-   2.31, 1.98 and 3.12. The decision bench now prints that supply average as
-   tail_current_ua and the current after the cut as cut_current_ua; it used to print the
-   latter under the first name.
+   2.31, 1.98 and 3.12. That supply average carries 47 to 87 uA besides the tail's own
+   current, and the extraction renumbers the tail device, so the decision bench prints it
+   as supply_to_cut_ua, as the charge bench does, and the current after the cut as
+   cut_current_ua; it used to print the latter as tail_current_ua. The tail's own current
+   is read on the schematic only (charge bench).
 
 Threshold-referenced source, first sizing
    An NMOS VGS across 100 kohm of rppd, its current mirrored by a weak-inversion PMOS pair
@@ -1098,6 +1100,16 @@ Kick bisections in one run
    apart where one was at hand, and the model gave 0.148, 0.146 and 0.133 LSB and 24.5,
    25.0 and 23.7 dB at tt, slow_cold and fast_hot, against 0.147, 0.147 and 0.132 LSB and
    24.5, 25.0 and 23.7 dB in the CI run on commit b6364ea.
+
+Waveforms of the decision bench with trapezoidal integration
+   The decision bench's run deck at slow_cold, 0.40 V (extracted comparator, the tree of
+   commit a0efa3f) was rerun with every phase line, the outputs, x, cut, the gates and vin
+   written out. Over the last four cycles az, hdr_b, pd, trk, ev and srl swing from -0.04 V
+   to at least 1.10 V of 1.08 V, the outputs split fully (one to -0.02 V, the other with x
+   near 0.9 to 1.09 V), and cut rises after q. Both gates are kicked about 110 mV above
+   their sources as x rises and are back within a few mV before q. After each step of the
+   input source vin rings by about 0.5 mV for about 1 ns, an artefact of trapezoidal
+   integration on the ideal step, and is settled well before the next clock edge.
 
 Order of the runs in CI
    Moving the agreement and model benches ahead of the offset bench in
