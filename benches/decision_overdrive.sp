@@ -120,10 +120,10 @@ else
 
   let decision_ns = worst * 1e9
   let threshold_mv = 1000 * const.middle
-  let tail_current_ua = static_ua
+  let cut_current_ua = static_ua
   echo "decision_ns = $&decision_ns"
   echo "threshold_mv = $&threshold_mv"
-  echo "tail_current_ua = $&tail_current_ua"
+  echo "cut_current_ua = $&cut_current_ua"
 end
 .endc
 
