@@ -1110,6 +1110,9 @@ Waveforms of the decision bench with trapezoidal integration
    their sources as x rises and are back within a few mV before q. After each step of the
    input source vin rings by about 0.5 mV for about 1 ns, an artefact of trapezoidal
    integration on the ideal step, and is settled well before the next clock edge.
+   The charge bench's run deck at tt, 0.26 V, its only point, rerun the same way, gave every
+   phase line, the outputs, q and cut from -0.03 V to at least 1.21 V of 1.2 V, with the
+   same charge (679 fC) as the printed run.
 
 Order of the runs in CI
    Moving the agreement and model benches ahead of the offset bench in
