@@ -35,8 +35,9 @@ Operating conditions
      - 100 MS/s, one clock
    * - Latency
      - the code of the conversion sampled after a rising clock edge is valid until the
-       next rising edge, from 4 ns after that edge at tt and, by estimate, about 4.0 ns
-       at slow_cold
+       next rising edge, from 4 ns after that edge at tt. At slow_cold the code of an
+       input near a threshold settles later than 4 ns after the edge, so take it at the
+       next rising edge
 
 Ports of gumtik_adc
 -------------------
@@ -318,13 +319,15 @@ Implementation of gumtik_cal
 
 The stock OpenROAD flow with sg13g2_stdcell (``make flow``, flow/run_flow.py) places and
 routes gumtik_cal at 100 MHz and times it with the routed design's extracted parasitics at
-the slow library corner for setup and the fast one for hold, with a 5% derate. therm is
-constrained to arrive 3.0 ns after the rising edge and to hold until 0.5 ns after the
-falling edge, and cal, trim and done to settle 4 ns after the rising edge. In the run made
-while the script was written (``signoff sim`` of the flow bench on commit 2264c19's RTL),
-the worst setup slack was 1.42 ns (therm into the falling-edge registers), the worst hold
-slack 0.127 ns, the detailed router left no violation, and the cells took 16,883 um2 (1,092
-cells, core 36,469 um2). Area is reported, not held.
+the slow library corner for setup and the fast one for hold, with a 5% derate. therm's
+constrained arrival is 3.0 ns after the rising edge, with a hold until 0.5 ns after the
+falling edge, and cal, trim and done are constrained to settle 4 ns after the rising edge.
+At slow_cold therm settles later than 3.0 ns after the edge for an input near a threshold.
+In the run made while the script was written (``signoff sim`` of the flow bench on commit
+2264c19's RTL), the worst setup slack was 1.42 ns (therm into the falling-edge registers),
+the worst hold slack 0.127 ns, the detailed router left no violation, and the cells took
+16,883 um2 (1,092 cells, core 36,469 um2). That setup slack holds for the constrained
+arrival of therm only. Area is reported, not held.
 
 Curves
 ------

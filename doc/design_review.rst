@@ -242,3 +242,9 @@ cases by hand against the revised plan. The plan was changed for each case below
      - The calibrate bench bisects only within 6 mV of the tap after calibration; faults
        go on short rows only.
      - wall time of the whole CI run.
+   * - R23
+     - Timing at slow_cold. For an input near a threshold the code settles after 4 ns and
+       therm after its constrained 3.0 ns.
+     - medium
+     - The datasheet says to take the code at the next rising edge.
+     - code_valid_by_4ns, pending.

@@ -32,7 +32,9 @@ set_input_delay -clock clk -max $half_period [get_ports recal]
 set_input_delay -clock clk -min 0.0 [get_ports recal]
 
 # Time therm against the falling edge
-# latest: SR latches set by 3.0 ns after the rise
+# latest: constrained arrival, 3.0 ns after the rise
+# At slow_cold therm settles later for an input near a threshold: the setup
+# slack holds for this constrained arrival only.
 set_input_delay -clock clk -max 3.0 $thermometer
 # Count the earliest change from the rise that launches the next decision: the
 # latches hold the last one until 0.5 ns after the falling edge, 4.5 ns before that rise.
