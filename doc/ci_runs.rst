@@ -134,3 +134,15 @@ model and agreement benches ran about 40 processes at once (load average 22 to 2
 run would have taken well over 120 minutes: the converter bisections of the model and
 agreement benches, about 330 conversions at one to two minutes each under load, are about
 half of the whole run's work.
+
+Commit 14525c6
+--------------
+
+``bash .ci/run`` was run on a clean clone of this commit, with the shared lock beside it
+and an empty HOME, on 8 cores that nothing else used. It exited 0, and ``make test`` took
+7254 s of wall time, 54 s over the 120-minute limit. Its circuits and benches are those of
+commit 6b654f5. ``signoff run signoff/gumtik.toml`` ended SIGNOFF OPEN (not signed off):
+its spec group ended OPEN after 5914 s, 22 of 25 items passed, the three failing (power
+1.415 mW, cut_after_latch 0.45 ns, comparator_charge 679 fC) all on the pending list, and
+the stretch rows offset_sigma_stretch and sndr missed at fast_hot, printed only; its faults
+group passed 3 of 3 in 1219 s. ``signoff run signoff/gumtik_cmp.toml`` ended SIGNOFF PASS.
