@@ -143,6 +143,8 @@ and an empty HOME, on 8 cores that nothing else used. It exited 0, and ``make te
 7254 s of wall time, 54 s over the 120-minute limit. Its circuits and benches are those of
 commit 6b654f5. ``signoff run signoff/gumtik.toml`` ended SIGNOFF OPEN (not signed off):
 its spec group ended OPEN after 5914 s, 22 of 25 items passed, the three failing (power
-1.415 mW, cut_after_latch 0.45 ns, comparator_charge 679 fC) all on the pending list, and
-the stretch rows offset_sigma_stretch and sndr missed at fast_hot, printed only; its faults
-group passed 3 of 3 in 1219 s. ``signoff run signoff/gumtik_cmp.toml`` ended SIGNOFF PASS.
+1.415 mW, cut_after_latch 0.45 ns, comparator_charge 679 fC, all at tt on the extracted
+comparator) all on the pending list, and the stretch rows offset_sigma_stretch (extracted
+comparator, 3.78 mV) and sndr (model, 23.7 dB) missed at fast_hot, printed only; its
+faults group passed 3 of 3 in 1219 s. ``signoff run signoff/gumtik_cmp.toml`` ended
+SIGNOFF PASS.
